@@ -1,18 +1,32 @@
 PYTHON ?= python3
-CELLS := bootstrap_switch sha_frontend ota mdac1 mdac2 comparator ladder clockgen
 SOURCES := $(wildcard xschem/src/*.spice)
-NETLISTS := $(patsubst xschem/src/%.spice,build/netlist/%.spice,$(SOURCES))
-export TMPDIR ?= /tmp
+CELLS := $(patsubst xschem/src/%.spice,%,$(SOURCES))
+NETLISTS := $(patsubst %,build/netlist/%.spice,$(CELLS))
+CORNER ?= tt
+export TMPDIR := /tmp
 
-.PHONY: all schematics netlists sim test check clean
+.PHONY: all setup schematics check-schematics netlists sim test check pending clean
 
 all: netlists
 
+setup: build/.setup
+
+build/.setup: pyproject.toml
+	@mkdir -p build $(HOME)/.xschem
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check numpy scipy pytest
+	@touch $@
+
 # schematics drawn from the annotated subcircuits
-schematics: $(patsubst xschem/src/%.spice,xschem/%.sch,$(SOURCES))
+schematics: $(patsubst %,xschem/%.sch,$(CELLS))
 
 xschem/%.sch xschem/%.sym: xschem/src/%.spice tools/spice_to_xschem.py
 	$(PYTHON) tools/spice_to_xschem.py $< --out xschem
+
+check-schematics:
+	@rm -rf build/drawn && mkdir -p build/drawn
+	@for source in $(SOURCES); do $(PYTHON) tools/spice_to_xschem.py $$source --out build/drawn || exit 1; done
+	@for cell in $(CELLS); do cmp -s build/drawn/$$cell.sch xschem/$$cell.sch && cmp -s build/drawn/$$cell.sym xschem/$$cell.sym \
+		|| { echo "xschem/$$cell.sch is not drawn from xschem/src/$$cell.spice: run make schematics"; exit 1; }; done
 
 # netlists from xschem
 netlists: $(NETLISTS)
@@ -21,6 +35,20 @@ build/netlist/%.spice: xschem/%.sch $(wildcard xschem/*.sym) xschem/xschemrc
 	@mkdir -p build/netlist $(HOME)/.xschem
 	cd xschem && xschem -n -s -q -x --rcfile xschemrc -o ../build/netlist $*.sch >/dev/null
 	@test -s $@ || { echo "xschem wrote no netlist for $*"; exit 1; }
+
+# whole converter at one corner, codes and SNDR
+sim: setup netlists
+	signoff sim signoff/adc.toml converter --corner $(CORNER) --out build/signoff/sim | tee build/sim.log
+	@grep -E "^ *(codes|sndr_db)" build/sim.log || { echo "the converter printed no codes"; exit 1; }
+
+test: setup check-schematics netlists
+	$(PYTHON) -m pytest -q tests
+
+check: netlists
+	signoff run signoff/adc.toml
+
+pending:
+	@cat signoff/pending
 
 clean:
 	rm -rf build

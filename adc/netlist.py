@@ -64,6 +64,7 @@ def parse_netlist(*texts, deck=False):
     first line of every text is its title and is skipped.
     """
     netlist = Netlist()
+    redefined = []
     for text in texts:
         current = None
         skipping = False
@@ -82,9 +83,9 @@ def parse_netlist(*texts, deck=False):
                 if len(tokens) < 2:
                     raise ValueError(f"line {number}: .subckt without a name")
                 current = Subcircuit(tokens[1], tokens[2:])
-                if current.name in netlist.subcircuits:
-                    raise ValueError(f"line {number}: subcircuit {current.name} is defined twice")
-                netlist.subcircuits[current.name] = current
+                earlier = netlist.subcircuits.setdefault(current.name, current)
+                if earlier is not current:
+                    redefined.append((number, earlier, current))
             elif keyword == ".ends":
                 if current is None:
                     raise ValueError(f"line {number}: .ends without .subckt")
@@ -102,6 +103,11 @@ def parse_netlist(*texts, deck=False):
                     netlist.top.append((number, tokens))
         if current is not None:
             raise ValueError(f"subcircuit {current.name} has no .ends")
+
+    # ngspice keeps the first of two definitions, so only an equal copy is harmless
+    for number, earlier, later in redefined:
+        if earlier.ports != later.ports or [tokens for _, tokens in earlier.elements] != [tokens for _, tokens in later.elements]:
+            raise ValueError(f"line {number}: subcircuit {later.name} is defined twice, in different ways")
     return netlist
 
 

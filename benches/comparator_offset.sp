@@ -10,8 +10,8 @@ rrefn refn vrefn 20
 xladder vrefp vrefn t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15 t16 t17 t18 t19 t20 t21 t22 t23 t24 t25 t26 t27 t28 t29 t30 t31 0 ladder
 
 * signal at VCM, source of the SHA output with the MDAC1 sampling caps
-vinp sinp 0 pwl(0 {0.9+first/2} 4.5n {0.9+first/2} 4.7n {0.9+second/2})
-vinn sinn 0 pwl(0 {0.9-first/2} 4.5n {0.9-first/2} 4.7n {0.9-second/2})
+vinp sinp 0 pwl(0 {0.9+first/2} 3n {0.9+first/2} 3.2n {0.9+second/2})
+vinn sinn 0 pwl(0 {0.9-first/2} 3n {0.9-first/2} 3.2n {0.9-second/2})
 rinp sinp inp 100
 rinn sinn inn 100
 xcinp inp 0 sky130_fd_pr__cap_mim_m3_1 W=28 L=28 MF=1

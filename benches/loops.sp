@@ -117,8 +117,8 @@ rm2 xm2.cmc m2cm 100meg
 bm2 m2cm 0 v=(v(m2op)+v(m2on))/2-v(vcm)+v(xm2.bref)
 
 * The common-mode loop closes inside the cell through the sense and refresh caps. A current source
-* across each cap equals a series source of I/(jwC) in that branch, so equal currents across the four
-* equal caps make one Tian voltage injection at the control node. A copy of the cell's sense cap gives jwC.
+* across each cap equals a series source of I/(jwC) in that branch, so currents in proportion to the caps
+* make one Tian voltage injection at the control node. Copies of the cell's sense and refresh caps give jwC.
 isha1 shaop xsha.cmc dc 0 ac 0
 isha2 shaon xsha.cmc dc 0 ac 0
 isha3 xsha.rtp xsha.rbp dc 0 ac 0
@@ -136,6 +136,8 @@ im24 xm2.rtn xm2.rbn dc 0 ac 0
 im25 vss xm2.cmc dc 0 ac 0
 vsense sense 0 dc 0 ac 1
 xsense sense 0 sky130_fd_pr__cap_mim_m3_1 W=8.5 L=8.5 m=1
+vrefresh refresh 0 dc 0 ac 1
+xrefresh refresh 0 sky130_fd_pr__cap_mim_m3_1 W=12.1 L=12.1 m=1
 
 .control
 set num_threads=1
@@ -152,6 +154,8 @@ let tv_mdac1 = -(v(m1op)-v(m1on))/(v(m1lp)-v(m1ln))
 let tv_mdac2 = -(v(m2op)-v(m2on))/(v(m2lp)-v(m2ln))
 let amp = (v(m1op)-v(m1on))/(v(m1i)-v(m1j))
 let gain = db(amp[0])
+let ratio = mag(i(vrefresh)[0])/mag(i(vsense)[0])
+set ratio = "$&ratio"
 echo "gain_mdac1_db = $&gain"
 foreach source vshap vshan vm1p vm1n vm2p vm2n
   alter $source acmag=0
@@ -194,8 +198,11 @@ echo "gbw_mhz = $&gbw"
 foreach source ishap ishan im1p im1n im2p im2n
   alter $source acmag=0
 end
-foreach source isha1 isha2 isha3 isha4 im11 im12 im13 im14 im21 im22 im23 im24
+foreach source isha1 isha2 im11 im12 im21 im22
   alter $source acmag=1
+end
+foreach source isha3 isha4 im13 im14 im23 im24
+  alter $source acmag=$ratio
 end
 
 * common-mode loops, voltage run across the caps
@@ -214,9 +221,10 @@ end
 * common-mode loops, current run into the control node
 ac dec 20 1e5 1e10
 let y = -i(vsense)
-let ir_sha = y*(v(shaop)+v(shaon)+v(xsha.rtp)-v(xsha.rbp)+v(xsha.rtn)-v(xsha.rbn)-2*v(xsha.cmc))
-let ir_mdac1 = y*(v(m1op)+v(m1on)+v(xm1.rtp)-v(xm1.rbp)+v(xm1.rtn)-v(xm1.rbn)-2*v(xm1.cmc))
-let ir_mdac2 = y*(v(m2op)+v(m2on)+v(xm2.rtp)-v(xm2.rbp)+v(xm2.rtn)-v(xm2.rbn)-2*v(xm2.cmc))
+let yr = -i(vrefresh)
+let ir_sha = y*(v(shaop)+v(shaon)-2*v(xsha.cmc))+yr*(v(xsha.rtp)-v(xsha.rbp)+v(xsha.rtn)-v(xsha.rbn))
+let ir_mdac1 = y*(v(m1op)+v(m1on)-2*v(xm1.cmc))+yr*(v(xm1.rtp)-v(xm1.rbp)+v(xm1.rtn)-v(xm1.rbn))
+let ir_mdac2 = y*(v(m2op)+v(m2on)-2*v(xm2.cmc))+yr*(v(xm2.rtp)-v(xm2.rbp)+v(xm2.rtn)-v(xm2.rbn))
 foreach loop sha mdac1 mdac2
   let ti = -ir_{$loop}/(ir_{$loop}+1)
   let tt = (ac3.tv_{$loop}*ti-1)/(ac3.tv_{$loop}+ti+2)

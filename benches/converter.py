@@ -1,0 +1,225 @@
+#!/usr/bin/env python3
+"""Whole converter on transistors: 64 coherent conversions after a supply ramp.
+
+Run by signoff as a command bench. The deck includes $SIGNOFF_HEADER and
+$SIGNOFF_NETLIST, the codes come from rtl/dcl.sv in Icarus, fed with the latch
+outputs sampled at the converter clock edges less the register setup time.
+"""
+
+import os
+import re
+import subprocess
+import sys
+import time
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+from adc import codes, liberty, raw, spectrum  # noqa: E402
+
+PERIOD = 100e-9
+RAMP = 0.5e-6
+FIRST_EDGE = 0.6e-6
+START_CYCLES = 10
+SAMPLES = 64
+CYCLES = 31
+LATENCY = 3
+VCM, VREFP, VREFN, VCMI = 0.9, 1.156, 0.644, 0.6
+AMPLITUDE = 0.25
+IBIAS = 40e-6
+STAGE_BITS = [f"s{stage}{side}{index}" for stage in (1, 2) for side in "pn" for index in range(1, 8)]
+FLASH_BITS = [f"b{index}" for index in range(1, 16)]
+OTA_OUTPUTS = {"sha": ("shp", "shn", False), "mdac1": ("r1p", "r1n", True), "mdac2": ("r2p", "r2n", False)}
+BOOST_CAPS = ["xsha.xfe.xbp", "xsha.xfe.xbn"]
+LIBERTY = {"tt": "tt_025C_1v80", "ss": "ss_n40C_1v60", "ff": "ff_100C_1v95"}
+
+
+def deck(environment, raw_path):
+    vdd = float(environment["SIGNOFF_VDD"])
+    stop = FIRST_EDGE + (START_CYCLES + SAMPLES + LATENCY) * PERIOD + 20e-9
+    frequency = CYCLES / SAMPLES / PERIOD
+    ports = " ".join(STAGE_BITS + FLASH_BITS)
+    saves = [f"v({name})" for name in STAGE_BITS + FLASH_BITS + ["clk"]]
+    saves += [f"v(xadc.{node})" for pair in OTA_OUTPUTS.values() for node in pair[:2]]
+    saves += [f"v(xadc.{node})" for node in ("ph1", "ph2", "ph1e", "ph2e", "ck1", "ck2")]
+    saves += [f"v({cap}.{plate})" for cap in BOOST_CAPS for plate in ("top", "bot")]
+    saves += [f"i({source})" for source in ("vsupply", "vrefp", "vrefn", "vcm", "vcmi")]
+    return f"""* converter at {environment['SIGNOFF_CORNER']}
+.include {environment['SIGNOFF_HEADER']}
+.include {environment['SIGNOFF_NETLIST']}
+.include {ROOT}/spice/adc.spice
+
+* supply ramp and bias currents that start with it
+vsupply vdd 0 pwl(0 0 {RAMP} {vdd})
+ibias1 vdd ibias1 pwl(0 0 {RAMP} {IBIAS})
+ibias2 vdd ibias2 pwl(0 0 {RAMP} {IBIAS})
+ibias3 vdd ibias3 pwl(0 0 {RAMP} {IBIAS})
+
+* references through their source resistance
+vrefp refp_source 0 {VREFP}
+vrefn refn_source 0 {VREFN}
+vcm cm_source 0 {VCM}
+vcmi cmi_source 0 {VCMI}
+rrefp refp_source refp 5
+rrefn refn_source refn 5
+rcm cm_source cm 5
+rcmi cmi_source cmi 5
+
+* clock, 200 ps edges through 50 ohm
+vclock clock_source 0 pulse(0 {vdd} {FIRST_EDGE - 100e-12} 200p 200p {PERIOD / 2 - 200e-12} {PERIOD})
+rclock clock_source clk 50
+
+* coherent input, 1 Vpp differential, 25 ohm each side
+vinp inp_source 0 sin({VCM} {AMPLITUDE} {frequency} 0)
+vinn inn_source 0 sin({VCM} {-AMPLITUDE} {frequency} 0)
+rinp inp_source inp 25
+rinn inn_source inn 25
+
+xadc inp inn clk refp refn cm cmi ibias1 ibias2 ibias3 {ports} vdd 0 adc
+
+.options reltol=1e-3 klu
+.tran 0.5n {stop:.6g} uic
+.save {' '.join(saves)}
+.control
+run
+write {raw_path}
+.endc
+.end
+"""
+
+
+def fail(message):
+    print(f"converter: {message}", file=sys.stderr)
+    sys.exit(1)
+
+
+def simulate(environment, folder):
+    raw_path = folder / "converter.raw"
+    (folder / "converter.sp").write_text(deck(environment, raw_path))
+    started = time.process_time()
+    begun = time.time()
+    with open(folder / "converter.log", "w") as log:
+        done = subprocess.run(["ngspice", "-b", "converter.sp"], cwd=folder, stdout=log, stderr=subprocess.STDOUT)
+    cpu = os.times()
+    text = (folder / "converter.log").read_text(errors="replace")
+    if done.returncode != 0 or re.search(r"(?im)^\s*(error|fatal)\b|timestep too small|simulation\(s\) aborted", text):
+        fail(f"ngspice failed, see {folder / 'converter.log'}")
+    if not raw_path.exists():
+        fail("ngspice wrote no raw file")
+    return raw.read_raw(raw_path), time.time() - begun, cpu.children_user + cpu.children_system - started
+
+
+def setup_times(process):
+    folder = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.ref/sky130_fd_sc_hd/lib"
+    library = folder / f"sky130_fd_sc_hd__{LIBERTY[process]}.lib"
+    return (liberty.setup_time(library, "sky130_fd_sc_hd__dfrtp_1", edge="rising"),
+            liberty.setup_time(library, "sky130_fd_sc_hd__dfrtn_1", edge="falling"))
+
+
+def replay(rising, falling, waves, vdd, setup_rise, setup_fall, folder):
+    """Sample the latch outputs at each DCL edge less setup, and run the DCL on them."""
+    clock_time = waves["time"]
+    stage1 = codes.sample_bits(clock_time, [waves[f"v({name})"] for name in STAGE_BITS[:14]], falling, setup_fall * 1e-9, vdd)
+    stage3 = codes.sample_bits(clock_time, [waves[f"v({name})"] for name in FLASH_BITS], falling, setup_fall * 1e-9, vdd)
+    stage2 = codes.sample_bits(clock_time, [waves[f"v({name})"] for name in STAGE_BITS[14:]], rising, setup_rise * 1e-9, vdd)
+
+    def word(bits):
+        return int("".join(str(bit) for bit in bits), 2)
+
+    events = [(edge, "R", f"{word(bits):x} 0") for edge, bits in zip(rising, stage2)]
+    events += [(edge, "F", f"{word(b1):x} {word(b3[::-1]):x}") for edge, b1, b3 in zip(falling, stage1, stage3)]
+    lines = [f"{kind} {payload}" for _, kind, payload in sorted(events)]
+    vectors = folder / "vectors.txt"
+    vectors.write_text("\n".join(lines) + "\n")
+    binary = folder / "dcl_replay.vvp"
+    subprocess.run(["iverilog", "-g2012", "-o", str(binary), str(ROOT / "rtl/dcl.sv"), str(ROOT / "benches/dcl_replay.sv")],
+                   check=True, capture_output=True, text=True)
+    done = subprocess.run(["vvp", "-n", str(binary), f"+vectors={vectors}"], capture_output=True, text=True)
+    if done.returncode != 0 or "FATAL" in done.stdout.upper():
+        fail(f"the DCL replay failed: {done.stdout[-400:]} {done.stderr[-400:]}")
+    found = {}
+    for line in done.stdout.splitlines():
+        parts = line.split()
+        if parts and parts[0] == "code":
+            if len(parts) != 3 or not parts[2].isdigit():
+                fail(f"the DCL gave an unknown code: {line}")
+            found[int(parts[1])] = int(parts[2])
+    return found
+
+
+def startup(waves, rising, falling, vdd):
+    """Cycles from the end of the ramp until every OTA and boost cap has settled."""
+    clock_time = waves["time"]
+    settled = []
+    for name, (plus, minus, active_in_ph1) in OTA_OUTPUTS.items():
+        ends = falling if active_in_ph1 else rising[1:]
+        ends = np.asarray(ends) - 2e-9
+        common = (np.interp(ends, clock_time, waves[f"v(xadc.{plus})"]) + np.interp(ends, clock_time, waves[f"v(xadc.{minus})"])) / 2
+        good = np.abs(common - VCM) <= 0.010
+        settled.append(first_settled(good, ends))
+    for cap in BOOST_CAPS:
+        ends = np.asarray(rising[1:]) - 2e-9
+        charge = np.interp(ends, clock_time, waves[f"v({cap}.top)"]) - np.interp(ends, clock_time, waves[f"v({cap}.bot)"])
+        good = np.abs(charge - charge[-1]) <= 0.01 * abs(charge[-1])
+        settled.append(first_settled(good, ends))
+    if any(value is None for value in settled):
+        return float(START_CYCLES + SAMPLES + LATENCY)
+    return (max(settled) - RAMP) / PERIOD
+
+
+def first_settled(good, ends):
+    """The time after which every later check is good, or None."""
+    bad = np.flatnonzero(~good)
+    if bad.size == 0:
+        return ends[0]
+    if bad[-1] == len(good) - 1:
+        return None
+    return ends[bad[-1] + 1]
+
+
+def power(waves, vdd, start, stop):
+    clock_time = waves["time"]
+    window = (clock_time >= start) & (clock_time <= stop)
+    levels = {"vsupply": vdd, "vrefp": VREFP, "vrefn": VREFN, "vcm": VCM, "vcmi": VCMI}
+    total = 0.0
+    for source, level in levels.items():
+        current = waves[f"i({source})"]
+        total += level * -np.trapezoid(current[window], clock_time[window]) / (clock_time[window][-1] - clock_time[window][0])
+    return total
+
+
+def main():
+    environment = os.environ
+    folder = Path(environment["SIGNOFF_DIR"])
+    vdd = float(environment["SIGNOFF_VDD"])
+    waves, wall, cpu = simulate(environment, folder)
+
+    rising = codes.clock_edges(waves["time"], waves["v(clk)"], vdd, rising=True)
+    falling = codes.clock_edges(waves["time"], waves["v(clk)"], vdd, rising=False)
+    setup_rise, setup_fall = setup_times(environment["SIGNOFF_PROCESS"])
+    found = replay(rising, falling, waves, vdd, setup_rise, setup_fall, folder)
+
+    wanted = [START_CYCLES + LATENCY + index for index in range(SAMPLES)]
+    if any(index not in found for index in wanted):
+        fail("the DCL gave too few codes")
+    record = np.array([found[index] for index in wanted])
+    np.savetxt(folder / "codes.txt", record, fmt="%d")
+    result = spectrum.coherent_spectrum(record, SAMPLES, CYCLES)
+
+    print(f"codes: {' '.join(str(code) for code in record)}")
+    print(f"sndr_db = {result.sndr:.3f}")
+    print(f"sfdr_db = {result.sfdr:.3f}")
+    print(f"enob_bits = {result.enob:.3f}")
+    print(f"startup_cycles = {startup(waves, rising, falling, vdd):.1f}")
+    print(f"power_mw = {power(waves, vdd, rising[START_CYCLES], rising[START_CYCLES + SAMPLES]) * 1e3:.3f}")
+    print(f"setup_rise_ns = {setup_rise:.3f}")
+    print(f"setup_fall_ns = {setup_fall:.3f}")
+    print(f"cpu_minutes = {cpu / 60:.2f}")
+    print(f"wall_minutes = {wall / 60:.2f}")
+
+
+if __name__ == "__main__":
+    main()

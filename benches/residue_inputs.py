@@ -1,0 +1,102 @@
+#!/usr/bin/env python3
+"""Writes benches/mdac1_residue.sp, whose input steps are listed here."""
+
+from pathlib import Path
+
+PERIOD = 100e-9
+FIRST_EDGE = 0.3e-6
+WARM_CYCLES = 8
+VR = 0.512
+INSIDE = 0.005
+EXTREME = 0.5
+
+
+def test_inputs():
+    thresholds = [(2 * k + 1) * VR / 16 for k in range(-7, 7)]
+    edges = [-VR] + thresholds + [VR]
+    inputs = []
+    for low, high in zip(edges[:-1], edges[1:]):
+        inputs += [low + INSIDE, high - INSIDE]
+    return inputs
+
+
+def sequence():
+    levels = [0.0] * WARM_CYCLES
+    for level in test_inputs():
+        levels += [-EXTREME if level > 0 else EXTREME, level]
+    return levels
+
+
+def wrapped(items):
+    lines, line = [], ""
+    for item in items:
+        if len(line) + len(item) > 90:
+            lines.append(line)
+            line = ""
+        line += " " + item
+    return "\n+".join(lines + [line])
+
+
+def deck():
+    levels = sequence()
+    plus, minus, previous = ["0 0.9"], ["0 0.9"], 0.0
+    for cycle, level in enumerate(levels):
+        start = FIRST_EDGE + cycle * PERIOD + 10e-9
+        plus.append(f"{start:.4g} {0.9 + previous / 2:.5f} {start + 0.5e-9:.4g} {0.9 + level / 2:.5f}")
+        minus.append(f"{start:.4g} {0.9 - previous / 2:.5f} {start + 0.5e-9:.4g} {0.9 - level / 2:.5f}")
+        previous = level
+    stop = FIRST_EDGE + (len(levels) + 1) * PERIOD + 5e-9
+    bits = " ".join(f"v({side}{index})" for side in "pn" for index in range(1, 8))
+    return f"""mdac1 residue at the end of the amplify phase, every sub-range after the opposite extreme
+.include ../spice/stage.spice
+.include ../spice/subadc.spice
+
+vsupply vdd 0 pwl(0 0 100n {{vdd}})
+ibias1 vdd ibias1 pwl(0 0 100n 40u)
+ibias2 vdd ibias2 pwl(0 0 100n 40u)
+
+* references through their source resistance
+vrefp refp_source 0 1.156
+vrefn refn_source 0 0.644
+vcm cm_source 0 0.9
+vcmi cmi_source 0 0.6
+rrefp refp_source refp 5
+rrefn refn_source refn 5
+rcm cm_source cm 5
+rcmi cmi_source cmi 5
+
+* clock, 200 ps edges through 50 ohm
+vclock clock_source 0 pulse(0 {{vdd}} {FIRST_EDGE - 100e-12:.4g} 200p 200p 49.8n 100n)
+rclock clock_source clk 50
+xclk clk ph1 ph1b ph1e ph1eb ph2 ph2b ph2e ph2eb ck1 ck2 vdd 0 clockgen
+
+* written by benches/residue_inputs.py: two inputs {INSIDE * 1e3:g} mV inside the edges of every
+* sub-range, each after an input of the opposite extreme, changed 10 ns into PH1
+vinp inp_source 0 pwl({wrapped(plus)})
+vinn inn_source 0 pwl({wrapped(minus)})
+rinp inp_source inp 50
+rinn inn_source inn 50
+
+* stage 1 under test, loaded by stage 2 (MDAC2 and FLASH2)
+xs1 inp inn r1p r1n refp refn cm cmi ibias1 ck2 p1 p2 p3 p4 p5 p6 p7 n1 n2 n3 n4 n5 n6 n7
++ ph2 ph2b ph2e ph2eb ph1 ph1b vdd 0 stage1
+xs2 r1p r1n r2p r2n refp refn cm cmi ibias2 ck1 q1 q2 q3 q4 q5 q6 q7 m1 m2 m3 m4 m5 m6 m7
++ ph1 ph1b ph1e ph1eb ph2 ph2b vdd 0 stage2
+
+* FLASH3 input load on stage 2
+xloadp r2p 0 sky130_fd_pr__cap_mim_m3_1 W=8.5 L=8.5 MF=1 m=1
+xloadn r2n 0 sky130_fd_pr__cap_mim_m3_1 W=8.5 L=8.5 MF=1 m=1
+
+.options reltol=1e-3 klu
+.tran 0.5n {stop:.4g} uic
+.save v(clk) v(inp) v(inn) v(r1p) v(r1n) v(refp) v(refn) {bits}
+.control
+run
+write residue.raw
+.endc
+.end
+"""
+
+
+if __name__ == "__main__":
+    Path(__file__).with_name("mdac1_residue.sp").write_text(deck())

@@ -1,0 +1,57 @@
+#!/usr/bin/env python3
+"""Residue error of MDAC1 from the run of benches/mdac1_residue.sp."""
+
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+
+from adc import codes, raw, residue  # noqa: E402
+from residue_inputs import WARM_CYCLES, sequence  # noqa: E402
+
+# the residue is read this long before the clock falls, at the end of PH1
+BEFORE_FALL = 0.2e-9
+
+
+def main():
+    folder = Path(os.environ["SIGNOFF_DIR"])
+    vdd = float(os.environ["SIGNOFF_VDD"])
+    waves = raw.read_raw(folder / "residue.raw")
+    time = waves["time"]
+    rising = codes.clock_edges(time, waves["v(clk)"], vdd, rising=True)
+    falling = codes.clock_edges(time, waves["v(clk)"], vdd, rising=False)
+    levels = sequence()
+    if len(rising) < len(levels) + 1:
+        raise SystemExit("residue_post: the run is shorter than the input sequence")
+
+    # the ideal residue takes the reference that reaches the MDAC, which the ladders load through the source resistance
+    inputs, outputs, stage_codes, references = [], [], [], []
+    for cycle in range(WARM_CYCLES + 1, len(levels), 2):
+        sampled = rising[cycle + 1]
+        read = falling[falling > sampled][0] - BEFORE_FALL
+        vin = np.interp(sampled, time, waves["v(inp)"]) - np.interp(sampled, time, waves["v(inn)"])
+        out = np.interp(read, time, waves["v(r1p)"]) - np.interp(read, time, waves["v(r1n)"])
+        bits = codes.sample_bits(time, [waves[f"v({side}{index})"] for side in "pn" for index in range(1, 8)], [read], 0.0, vdd)[0]
+        inputs.append(vin)
+        outputs.append(out)
+        stage_codes.append(int(codes.stage_code(bits[:7], bits[7:])))
+        references.append(np.interp(read, time, waves["v(refp)"]) - np.interp(read, time, waves["v(refn)"]))
+
+    vr = float(np.mean(references))
+    if np.ptp(references) > 1e-4:
+        raise SystemExit(f"residue_post: the reference moved by {np.ptp(references) * 1e3:.2f} mV between points")
+    worst = residue.residue_error(np.array(inputs), np.array(outputs), code=np.array(stage_codes), vr=vr)
+    for vin, out, code in zip(inputs, outputs, stage_codes):
+        print(f"point vin_mv {vin * 1e3:8.2f} code {code:3d} residue_mv {out * 1e3:8.2f} "
+              f"error_mv {(out - residue.ideal_residue(vin, code, vr)) * 1e3:7.3f}")
+    print(f"vr_mv = {vr * 1e3:.3f}")
+    print(f"error_mv = {worst.error * 1e3:.3f}")
+    print(f"worst_input_mv = {worst.vin * 1e3:.2f}")
+
+
+if __name__ == "__main__":
+    main()

@@ -1,0 +1,148 @@
+#!/usr/bin/env python3
+"""SHA output spectrum at the end of hold, and the largest voltage on any thin device.
+
+Run by signoff as a command bench. The SHA drives stage 1 (MDAC1, its OTA and
+FLASH1). A long run with few saved nodes gives the spectrum; a short run with
+every node saved, at the same input, gives the device stress. Both start from
+the same supply ramp.
+"""
+
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+from adc import codes, netlist, raw, spectrum, stress  # noqa: E402
+
+PERIOD = 100e-9
+RAMP = 0.5e-6
+FIRST_EDGE = 0.6e-6
+START_CYCLES = 10
+SAMPLES = 128
+CYCLES = 63
+STRESS_CYCLES = 8
+STRESS_SAVED = 6
+VCM, VREFP, VREFN, VCMI = 0.9, 1.156, 0.644, 0.6
+AMPLITUDE = 0.256
+IBIAS = 40e-6
+
+
+def circuit(environment):
+    vdd = float(environment["SIGNOFF_VDD"])
+    frequency = CYCLES / SAMPLES / PERIOD
+    bits = " ".join(f"{side}{index}" for side in "pn" for index in range(1, 8))
+    return f"""* sha_sfdr at {environment['SIGNOFF_CORNER']}
+.include {environment['SIGNOFF_HEADER']}
+.include {environment['SIGNOFF_NETLIST']}
+.include {ROOT}/spice/sha.spice
+.include {ROOT}/spice/stage.spice
+.include {ROOT}/spice/subadc.spice
+
+vsupply vdd 0 pwl(0 0 {RAMP} {vdd})
+ibias1 vdd ibias1 pwl(0 0 {RAMP} {IBIAS})
+ibias2 vdd ibias2 pwl(0 0 {RAMP} {IBIAS})
+
+vrefp refp_source 0 {VREFP}
+vrefn refn_source 0 {VREFN}
+vcm cm_source 0 {VCM}
+vcmi cmi_source 0 {VCMI}
+rrefp refp_source refp 5
+rrefn refn_source refn 5
+rcm cm_source cm 5
+rcmi cmi_source cmi 5
+
+vclock clock_source 0 pulse(0 {vdd} {FIRST_EDGE - 100e-12} 200p 200p {PERIOD / 2 - 200e-12} {PERIOD})
+rclock clock_source clk 50
+xclk clk ph1 ph1b ph1e ph1eb ph2 ph2b ph2e ph2eb ck1 ck2 vdd 0 clockgen
+
+* full scale, 1.024 Vpp differential, 25 ohm each side
+vinp inp_source 0 sin({VCM} {AMPLITUDE} {frequency} 0)
+vinn inn_source 0 sin({VCM} {-AMPLITUDE} {frequency} 0)
+rinp inp_source inp 25
+rinn inn_source inn 25
+
+xsha inp inn shp shn cm cmi ibias1 ph1 ph1b ph1e ph1eb ph2 ph2b vdd 0 sha
+
+* stage 1 as the SHA's load, its output loaded as by MDAC2 and FLASH2
+xs1 shp shn r1p r1n refp refn cm cmi ibias2 ck2 {bits}
++ ph2 ph2b ph2e ph2eb ph1 ph1b vdd 0 stage1
+xloadp r1p 0 sky130_fd_pr__cap_mim_m3_1 W=20.5 L=20.5 MF=1 m=1
+xloadn r1n 0 sky130_fd_pr__cap_mim_m3_1 W=20.5 L=20.5 MF=1 m=1
+
+.options reltol=1e-3 klu
+"""
+
+
+def run(folder, name, text):
+    (folder / f"{name}.sp").write_text(text)
+    with open(folder / f"{name}.log", "w") as log:
+        done = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, stdout=log, stderr=subprocess.STDOUT)
+    output = (folder / f"{name}.log").read_text(errors="replace")
+    if done.returncode != 0 or re.search(r"(?im)^\s*(error|fatal)\b|timestep too small|simulation\(s\) aborted", output):
+        sys.exit(f"sha_sfdr: ngspice failed in {name}, see {folder / (name + '.log')}")
+    path = folder / f"{name}.raw"
+    if not path.exists():
+        sys.exit(f"sha_sfdr: ngspice wrote no {path.name}")
+    return raw.read_raw(path)
+
+
+def main():
+    environment = os.environ
+    folder = Path(environment["SIGNOFF_DIR"])
+    vdd = float(environment["SIGNOFF_VDD"])
+    base = circuit(environment)
+
+    # spectrum
+    stop = FIRST_EDGE + (START_CYCLES + SAMPLES + 1) * PERIOD
+    waves = run(folder, "spectrum", base + f""".tran 0.5n {stop:.6g} uic
+.save v(clk) v(shp) v(shn)
+.control
+run
+write spectrum.raw
+.endc
+.end
+""")
+    rising = codes.clock_edges(waves["time"], waves["v(clk)"], vdd, rising=True)
+    instants = rising[START_CYCLES + 1:START_CYCLES + 1 + SAMPLES]
+    if len(instants) != SAMPLES:
+        sys.exit("sha_sfdr: the run holds too few hold phases")
+    held = np.interp(instants, waves["time"], waves["v(shp)"]) - np.interp(instants, waves["time"], waves["v(shn)"])
+    np.savetxt(folder / "held.txt", held)
+    result = spectrum.coherent_spectrum(held, SAMPLES, CYCLES)
+
+    # device stress on every node
+    stop = FIRST_EDGE + STRESS_CYCLES * PERIOD
+    start = stop - STRESS_SAVED * PERIOD
+    stressed = run(folder, "stress", base + f""".tran 0.1n {stop:.6g} {start:.6g} uic
+.save all
+.control
+run
+write stress.raw
+.endc
+.end
+""")
+    texts = [Path(environment["SIGNOFF_NETLIST"]).read_text()]
+    texts += [(ROOT / "spice" / name).read_text() for name in ("sha.spice", "stage.spice", "subadc.spice")]
+    parsed = netlist.parse_netlist(*texts, (folder / "stress.sp").read_text(), deck=False)
+    devices = netlist.mos_devices(parsed, opaque=["sky130_fd_pr__*"])
+    report = stress.device_stress(stressed, devices, time=stressed["time"])
+
+    print(f"sfdr_db = {result.sfdr:.3f}")
+    print(f"sndr_db = {result.sndr:.3f}")
+    print(f"thd_db = {result.thd:.3f}")
+    print(f"held_amplitude_v = {np.sqrt(2 * result.signal_power):.4f}")
+    print(f"thin_vmax_v = {report.thin_vmax:.4f}")
+    print(f"thin_worst: {report.worst.name} {report.worst.pair} at {report.worst.time * 1e9:.2f} ns")
+    if report.worst_thick is not None:
+        print(f"thick_vmax_v = {report.worst_thick.vmax:.4f}")
+    print(f"devices_checked = {len(report.devices)}")
+
+
+if __name__ == "__main__":
+    main()
