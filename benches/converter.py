@@ -7,7 +7,6 @@ outputs sampled at the converter clock edges less the register setup time.
 """
 
 import os
-import re
 import subprocess
 import sys
 import time
@@ -15,29 +14,25 @@ from pathlib import Path
 
 import numpy as np
 
-ROOT = Path(__file__).resolve().parent.parent
-sys.path.insert(0, str(ROOT))
+from stimulus import PERIOD, ROOT, VCM, VCMI, VREFN, VREFP, simulate, sine, sources
 
-from adc import codes, liberty, raw, spectrum  # noqa: E402
+from adc import codes, liberty, spectrum  # noqa: E402
 
-PERIOD = 100e-9
 RAMP = 0.5e-6
 FIRST_EDGE = 0.6e-6
 START_CYCLES = 10
 SAMPLES = 64
 CYCLES = 31
 LATENCY = 3
-VCM, VREFP, VREFN, VCMI = 0.9, 1.156, 0.644, 0.6
 AMPLITUDE = 0.25
-IBIAS = 40e-6
 STAGE_BITS = [f"s{stage}{side}{index}" for stage in (1, 2) for side in "pn" for index in range(1, 8)]
 FLASH_BITS = [f"b{index}" for index in range(1, 16)]
 OTA_OUTPUTS = {"sha": ("shp", "shn", False), "mdac1": ("r1p", "r1n", True), "mdac2": ("r2p", "r2n", False)}
-BOOST_CAPS = ["xsha.xfe.xbp", "xsha.xfe.xbn"]
+BOOST_CAPS = ["xadc.xsha.xfe.xbp", "xadc.xsha.xfe.xbn"]
 LIBERTY = {"tt": "tt_025C_1v80", "ss": "ss_n40C_1v60", "ff": "ff_100C_1v95"}
 
 
-def deck(environment, raw_path):
+def deck(environment):
     vdd = float(environment["SIGNOFF_VDD"])
     stop = FIRST_EDGE + (START_CYCLES + SAMPLES + LATENCY) * PERIOD + 20e-9
     frequency = CYCLES / SAMPLES / PERIOD
@@ -51,33 +46,8 @@ def deck(environment, raw_path):
 .include {environment['SIGNOFF_HEADER']}
 .include {environment['SIGNOFF_NETLIST']}
 .include {ROOT}/spice/adc.spice
-
-* supply ramp and bias currents that start with it
-vsupply vdd 0 pwl(0 0 {RAMP} {vdd})
-ibias1 vdd ibias1 pwl(0 0 {RAMP} {IBIAS})
-ibias2 vdd ibias2 pwl(0 0 {RAMP} {IBIAS})
-ibias3 vdd ibias3 pwl(0 0 {RAMP} {IBIAS})
-
-* references through their source resistance
-vrefp refp_source 0 {VREFP}
-vrefn refn_source 0 {VREFN}
-vcm cm_source 0 {VCM}
-vcmi cmi_source 0 {VCMI}
-rrefp refp_source refp 5
-rrefn refn_source refn 5
-rcm cm_source cm 5
-rcmi cmi_source cmi 5
-
-* clock, 200 ps edges through 50 ohm
-vclock clock_source 0 pulse(0 {vdd} {FIRST_EDGE - 100e-12} 200p 200p {PERIOD / 2 - 200e-12} {PERIOD})
-rclock clock_source clk 50
-
-* coherent input, 1 Vpp differential, 25 ohm each side
-vinp inp_source 0 sin({VCM} {AMPLITUDE} {frequency} 0)
-vinn inn_source 0 sin({VCM} {-AMPLITUDE} {frequency} 0)
-rinp inp_source inp 25
-rinn inn_source inn 25
-
+{sources(vdd, RAMP, FIRST_EDGE, 3)}
+{sine(AMPLITUDE, frequency)}
 xadc inp inn clk refp refn cm cmi ibias1 ibias2 ibias3 {ports} vdd 0 adc
 
 .options reltol=1e-3 klu
@@ -85,7 +55,7 @@ xadc inp inn clk refp refn cm cmi ibias1 ibias2 ibias3 {ports} vdd 0 adc
 .save {' '.join(saves)}
 .control
 run
-write {raw_path}
+write converter.raw
 .endc
 .end
 """
@@ -96,20 +66,13 @@ def fail(message):
     sys.exit(1)
 
 
-def simulate(environment, folder):
-    raw_path = folder / "converter.raw"
-    (folder / "converter.sp").write_text(deck(environment, raw_path))
-    started = time.process_time()
+def run(environment, folder):
+    started = os.times()
     begun = time.time()
-    with open(folder / "converter.log", "w") as log:
-        done = subprocess.run(["ngspice", "-b", "converter.sp"], cwd=folder, stdout=log, stderr=subprocess.STDOUT)
-    cpu = os.times()
-    text = (folder / "converter.log").read_text(errors="replace")
-    if done.returncode != 0 or re.search(r"(?im)^\s*(error|fatal)\b|timestep too small|simulation\(s\) aborted", text):
-        fail(f"ngspice failed, see {folder / 'converter.log'}")
-    if not raw_path.exists():
-        fail("ngspice wrote no raw file")
-    return raw.read_raw(raw_path), time.time() - begun, cpu.children_user + cpu.children_system - started
+    waves = simulate(folder, "converter", deck(environment))
+    finished = os.times()
+    cpu = finished.children_user + finished.children_system - started.children_user - started.children_system
+    return waves, time.time() - begun, cpu
 
 
 def setup_times(process):
@@ -163,7 +126,8 @@ def startup(waves, rising, falling, vdd):
     for cap in BOOST_CAPS:
         ends = np.asarray(rising[1:]) - 2e-9
         charge = np.interp(ends, clock_time, waves[f"v({cap}.top)"]) - np.interp(ends, clock_time, waves[f"v({cap}.bot)"])
-        good = np.abs(charge - charge[-1]) <= 0.01 * abs(charge[-1])
+        final = np.median(charge[-SAMPLES:])
+        good = np.abs(charge - final) <= 0.01 * abs(final)
         settled.append(first_settled(good, ends))
     if any(value is None for value in settled):
         return float(START_CYCLES + SAMPLES + LATENCY)
@@ -178,6 +142,44 @@ def first_settled(good, ends):
     if bad[-1] == len(good) - 1:
         return None
     return ends[bad[-1] + 1]
+
+
+def edge_order(waves, vdd, first, last):
+    """Smallest margins of the clock phases and flash words over the converted cycles, in ns."""
+    clock_time = waves["time"]
+    edges = {}
+    for name in ("ph1", "ph2", "ph1e", "ph2e", "ck1", "ck2"):
+        for rising in (True, False):
+            found = codes.clock_edges(clock_time, waves[f"v(xadc.{name})"], vdd, rising=rising)
+            edges[name, rising] = found[(found > first) & (found < last)]
+
+    def after(late, early):
+        return min(np.min(late[late > time] - time) for time in early if np.any(late > time)) * 1e9
+
+    margins = {
+        "nonoverlap_ns": min(after(edges["ph2e", True], edges["ph1", False]), after(edges["ph1e", True], edges["ph2", False])),
+        "ck2_after_ph2e_ns": after(edges["ck2", True], edges["ph2e", False]),
+        "ck1_after_ph1e_ns": after(edges["ck1", True], edges["ph1e", False]),
+    }
+
+    # the last FLASH1 bit to settle against the start of the MDAC1 amplify phase
+    settled = []
+    for time in edges["ph2e", False]:
+        start = edges["ph1", True][edges["ph1", True] > time]
+        if not start.size:
+            continue
+        changes = [time]
+        for name in STAGE_BITS[:14]:
+            for rising in (True, False):
+                try:
+                    found = codes.clock_edges(clock_time, waves[f"v({name})"], vdd, rising=rising)
+                except ValueError:
+                    continue
+                found = found[(found > time) & (found < start[0] + 20e-9)]
+                changes += list(found)
+        settled.append((start[0] - max(changes)) * 1e9)
+    margins["flash1_before_amplify_ns"] = min(settled)
+    return margins
 
 
 def power(waves, vdd, start, stop):
@@ -195,7 +197,7 @@ def main():
     environment = os.environ
     folder = Path(environment["SIGNOFF_DIR"])
     vdd = float(environment["SIGNOFF_VDD"])
-    waves, wall, cpu = simulate(environment, folder)
+    waves, wall, cpu = run(environment, folder)
 
     rising = codes.clock_edges(waves["time"], waves["v(clk)"], vdd, rising=True)
     falling = codes.clock_edges(waves["time"], waves["v(clk)"], vdd, rising=False)
@@ -215,6 +217,8 @@ def main():
     print(f"enob_bits = {result.enob:.3f}")
     print(f"startup_cycles = {startup(waves, rising, falling, vdd):.1f}")
     print(f"power_mw = {power(waves, vdd, rising[START_CYCLES], rising[START_CYCLES + SAMPLES]) * 1e3:.3f}")
+    for name, value in edge_order(waves, vdd, rising[START_CYCLES], rising[START_CYCLES + SAMPLES]).items():
+        print(f"{name} = {value:.3f}")
     print(f"setup_rise_ns = {setup_rise:.3f}")
     print(f"setup_fall_ns = {setup_fall:.3f}")
     print(f"cpu_minutes = {cpu / 60:.2f}")

@@ -8,19 +8,15 @@ the same supply ramp.
 """
 
 import os
-import re
-import subprocess
 import sys
 from pathlib import Path
 
 import numpy as np
 
-ROOT = Path(__file__).resolve().parent.parent
-sys.path.insert(0, str(ROOT))
+from stimulus import PERIOD, ROOT, simulate, sine, sources
 
-from adc import codes, netlist, raw, spectrum, stress  # noqa: E402
+from adc import codes, netlist, spectrum, stress  # noqa: E402
 
-PERIOD = 100e-9
 RAMP = 0.5e-6
 FIRST_EDGE = 0.6e-6
 START_CYCLES = 10
@@ -28,9 +24,7 @@ SAMPLES = 128
 CYCLES = 63
 STRESS_CYCLES = 8
 STRESS_SAVED = 6
-VCM, VREFP, VREFN, VCMI = 0.9, 1.156, 0.644, 0.6
 AMPLITUDE = 0.256
-IBIAS = 40e-6
 
 
 def circuit(environment):
@@ -43,30 +37,9 @@ def circuit(environment):
 .include {ROOT}/spice/sha.spice
 .include {ROOT}/spice/stage.spice
 .include {ROOT}/spice/subadc.spice
-
-vsupply vdd 0 pwl(0 0 {RAMP} {vdd})
-ibias1 vdd ibias1 pwl(0 0 {RAMP} {IBIAS})
-ibias2 vdd ibias2 pwl(0 0 {RAMP} {IBIAS})
-
-vrefp refp_source 0 {VREFP}
-vrefn refn_source 0 {VREFN}
-vcm cm_source 0 {VCM}
-vcmi cmi_source 0 {VCMI}
-rrefp refp_source refp 5
-rrefn refn_source refn 5
-rcm cm_source cm 5
-rcmi cmi_source cmi 5
-
-vclock clock_source 0 pulse(0 {vdd} {FIRST_EDGE - 100e-12} 200p 200p {PERIOD / 2 - 200e-12} {PERIOD})
-rclock clock_source clk 50
+{sources(vdd, RAMP, FIRST_EDGE, 2)}
 xclk clk ph1 ph1b ph1e ph1eb ph2 ph2b ph2e ph2eb ck1 ck2 vdd 0 clockgen
-
-* full scale, 1.024 Vpp differential, 25 ohm each side
-vinp inp_source 0 sin({VCM} {AMPLITUDE} {frequency} 0)
-vinn inn_source 0 sin({VCM} {-AMPLITUDE} {frequency} 0)
-rinp inp_source inp 25
-rinn inn_source inn 25
-
+{sine(AMPLITUDE, frequency)}
 xsha inp inn shp shn cm cmi ibias1 ph1 ph1b ph1e ph1eb ph2 ph2b vdd 0 sha
 
 * stage 1 as the SHA's load, its output loaded as by MDAC2 and FLASH2
@@ -79,19 +52,6 @@ xloadn r1n 0 sky130_fd_pr__cap_mim_m3_1 W=20.5 L=20.5 MF=1 m=1
 """
 
 
-def run(folder, name, text):
-    (folder / f"{name}.sp").write_text(text)
-    with open(folder / f"{name}.log", "w") as log:
-        done = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, stdout=log, stderr=subprocess.STDOUT)
-    output = (folder / f"{name}.log").read_text(errors="replace")
-    if done.returncode != 0 or re.search(r"(?im)^\s*(error|fatal)\b|timestep too small|simulation\(s\) aborted", output):
-        sys.exit(f"sha_sfdr: ngspice failed in {name}, see {folder / (name + '.log')}")
-    path = folder / f"{name}.raw"
-    if not path.exists():
-        sys.exit(f"sha_sfdr: ngspice wrote no {path.name}")
-    return raw.read_raw(path)
-
-
 def main():
     environment = os.environ
     folder = Path(environment["SIGNOFF_DIR"])
@@ -100,7 +60,7 @@ def main():
 
     # spectrum
     stop = FIRST_EDGE + (START_CYCLES + SAMPLES + 1) * PERIOD
-    waves = run(folder, "spectrum", base + f""".tran 0.5n {stop:.6g} uic
+    waves = simulate(folder, "spectrum", base + f""".tran 0.5n {stop:.6g} uic
 .save v(clk) v(shp) v(shn)
 .control
 run
@@ -119,7 +79,7 @@ write spectrum.raw
     # device stress on every node
     stop = FIRST_EDGE + STRESS_CYCLES * PERIOD
     start = stop - STRESS_SAVED * PERIOD
-    stressed = run(folder, "stress", base + f""".tran 0.1n {stop:.6g} {start:.6g} uic
+    stressed = simulate(folder, "stress", base + f""".tran 0.5n {stop:.6g} {start:.6g} uic
 .save all
 .control
 run
@@ -133,12 +93,20 @@ write stress.raw
     devices = netlist.mos_devices(parsed, opaque=["sky130_fd_pr__*"])
     report = stress.device_stress(stressed, devices, time=stressed["time"])
 
+    # the kit's standard-cell netlists carry no junction areas, so their inner stack nodes are also shown apart
+    for name in [name for name in parsed.subcircuits if name.startswith("sky130_fd_sc_hd__")]:
+        del parsed.subcircuits[name]
+    own = stress.device_stress(stressed, netlist.mos_devices(parsed, opaque=["sky130_fd_pr__*", "sky130_fd_sc_hd__*"]),
+                               time=stressed["time"])
+
     print(f"sfdr_db = {result.sfdr:.3f}")
     print(f"sndr_db = {result.sndr:.3f}")
     print(f"thd_db = {result.thd:.3f}")
     print(f"held_amplitude_v = {np.sqrt(2 * result.signal_power):.4f}")
     print(f"thin_vmax_v = {report.thin_vmax:.4f}")
     print(f"thin_worst: {report.worst.name} {report.worst.pair} at {report.worst.time * 1e9:.2f} ns")
+    print(f"thin_vmax_cells_v = {own.thin_vmax:.4f}")
+    print(f"thin_worst_cells: {own.worst.name} {own.worst.pair} at {own.worst.time * 1e9:.2f} ns")
     if report.worst_thick is not None:
         print(f"thick_vmax_v = {report.worst_thick.vmax:.4f}")
     print(f"devices_checked = {len(report.devices)}")

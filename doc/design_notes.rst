@@ -149,3 +149,173 @@ M10 has the least margin against the 2.05 V limit, because the bottom plate is
 kicked by the PH1 and PH1B edges. With VCMI at 0.5 V the top plate dips 50 mV
 below VSS when the flip switches close, and MTPP and MTNP then see 2.03 V at
 1.98 V supply.
+
+Amplifier
+---------
+
+One ``ota`` cell serves the SHA and both MDACs. The first stage is a low-Vt PMOS
+input pair (240 uA tail) folded into NMOS sinks and cascodes, and the second
+stage is an NMOS common source with about 1.2 mA a side under low-Vt PMOS loads.
+Miller capacitors of 0.52 pF with res_high_po nulling resistors set the
+crossover near 310 MHz. The input common mode VCMI is 0.6 V, which leaves the
+tail about 0.3 V at ss_cold. One 40 uA bench current into IBIAS sets every bias.
+
+Each sink of the folded cascode is split into two halves with their gates on
+both first-stage outputs. The halves sense the common mode only, so they set the
+first-stage common mode and leave the differential gain alone.
+
+The output common mode is held by a switched-capacitor loop. Sense capacitors
+(150 fF) tie both outputs to the control node of the PMOS loads. Refresh
+capacitors of 300 fF are charged between VCM and the reference ``bref`` while
+the stage samples (PHR) and join the sense capacitors while it is active (PHA).
+The output common mode then settles at VCM plus the difference between the
+control voltage that the loads need and ``bref``. ``bref`` is therefore made by
+a replica of the output stage, 2/11 of its size, with its gates on the real
+first-stage outputs. A small amplifier drives the replica load so that the
+replica output sits at VCM, and that load gate is ``bref``.
+
+While PHR is high the output short switch ties OUTP to OUTN, so every hold or
+amplify step starts from VCM (no memory of the previous residue).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Use
+   * - INP, INN
+     - inputs; OUTP rises when INP rises
+   * - OUTP, OUTN
+     - outputs
+   * - VCM
+     - wanted output common mode, 0.9 V
+   * - IBIAS
+     - 40 uA from the bench into a diode
+   * - PHA, PHAB
+     - active phase (SHA hold, MDAC amplify) and its complement
+   * - PHR, PHRB
+     - reset phase (the stage samples) and its complement
+
+Flash comparator and ladder
+---------------------------
+
+Each comparator is a static preamplifier in front of a StrongARM latch. The
+preamplifier has two NMOS low-Vt pairs with their own tails. One pair compares
+INP with REFP and the other INN with REFN, and their drain currents sum in
+shared res_high_po loads (gain about 5.5). Both pairs are at balance at the
+threshold, so they need no linear range for the 448 mV reference difference of
+the outermost taps, and a common-mode gap between the signal and the ladder
+moves the threshold only through the small gm difference of the two pairs. The
+tails are mirrored from a diode fed by a res_high_po from VDD. The preamplifier
+keeps the latch kickback off the ladder and the signal, and divides the latch
+offset by its gain. Inverter buffers drive a NOR set-reset latch, which holds
+the decision while CLK is low.
+
+This departs from the plan, which put the signal and reference pairs straight
+into the StrongARM. The plain StrongARM with degenerated inputs kicked the
+ladder taps by about 100 mV at each clock edge and missed the offset and
+threshold budgets (see ``failures.rst``).
+
+The ladder has 32 res_high_po segments of 500 ohm between VREFN and VREFP,
+taps T1 to T31, T16 at VCM. FLASH1 and FLASH2 (``subadc``) use the odd taps,
+with the comparator of P_i on T(16+m)/T(16-m) and that of N_i on T(16-m)/T(16+m)
+for m = 2i - 1. FLASH3 (``flash``) uses the even taps.
+
+MDACs
+-----
+
+``mdac1`` and ``mdac2`` are flip-around stages with eight unit capacitors a
+side (0.2 pF and 0.1 pF, cap_mim_m3_1) and a gain of eight. Every unit samples
+the stage input through a low-Vt transmission gate during PHS, with bottom-plate
+sampling (the top plates are released first by PHSE onto VCMI). During PHA unit 0
+is flipped to the output and units 1 to 7 go to VREFP, VCM or VREFN as the
+decoder says. Each unit's top plate faces the summing node, so the larger
+bottom-plate parasitic sits on the driven side.
+
+The decoder is made of sky130_fd_sc_hd cells and uses exactly the function of
+the correction logic: unit i goes to +VR/2 (VREFP on the P side, VREFN on the N
+side) when P_i and N_i are both set, to -VR/2 when neither is set, and to VCM
+otherwise. Every decoder output is gated by PHA, so all DAC switches are open
+while the stage samples. VREFP passes through a low-Vt PMOS, VREFN through a
+low-Vt NMOS and VCM through a low-Vt transmission gate. No MDAC node is boosted.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell
+     - PHS, PHSE (sample)
+     - PHA (amplify)
+     - Comparator clock
+   * - mdac1
+     - PH2, PH2E
+     - PH1
+     - CK2 (FLASH1)
+   * - mdac2
+     - PH1, PH1E
+     - PH2
+     - CK1 (FLASH2)
+
+Clock generator
+---------------
+
+``clockgen`` is built from sky130_fd_sc_hd cells only. Two cross-coupled NOR
+gates make the non-overlapping phases, each fed back through two clkdlybuf4s50
+delay cells from the final phase output, so a phase rises only after the other
+has fallen at its driver. The early phase (PH1E, PH2E) is tapped two inverters
+after the NOR, and the late phase (PH1, PH2) after a clkdlybuf4s25, so the top
+plates open about 0.3 ns (ff_hot) to 0.5 ns (ss_cold) before the bottom plates.
+The comparator clocks are the inverted early phases through a clkdlybuf4s15, so
+CK2 rises 0.5 to 1.3 ns after PH2E falls and CK1 as long after PH1E falls.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure (standalone, 1 pF on each phase)
+     - tt
+     - ss_cold
+     - ff_hot
+   * - Non-overlap, PH1 falling to PH2E rising
+     - 1.32 ns
+     - 2.31 ns
+     - 1.02 ns
+   * - PH1E falling to PH1 falling
+     - 0.34 ns
+     - 0.52 ns
+     - 0.27 ns
+   * - PH2E falling to CK2 rising
+     - 0.62 ns
+     - 1.25 ns
+     - 0.52 ns
+
+Correction logic
+----------------
+
+``rtl/dcl.sv`` is clocked by the converter clock CLK. FLASH1 and FLASH3 decide
+shortly after PH2E falls, near the rising edge of CLK, and their words are
+registered on the falling edge. FLASH2 decides shortly after PH1E falls and its
+word is registered on the rising edge. Each word is thus captured half a period
+after its decision and half a period before the next one, at every corner. The
+stage 1 word is delayed by a rising and a falling register, the stage 2 word by
+a falling register, and the three codes are added on the falling edge data and
+registered on the rising edge.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Word of sample k
+     - Decided
+     - Captured
+   * - FLASH1 (stage 1, 14 bits)
+     - after PH2E falls, cycle k+1
+     - falling edge of CLK, cycle k+1
+   * - FLASH2 (stage 2, 14 bits)
+     - after PH1E falls, cycle k+1
+     - rising edge of CLK, cycle k+2
+   * - FLASH3 (15 bits)
+     - after PH2E falls, cycle k+2
+     - falling edge of CLK, cycle k+2
+   * - CODE
+     -
+     - rising edge of CLK, cycle k+3
+
+Each stage code is d = sum(P_i + N_i) - 7 and the flash code is the number of
+ones, so CODE = 512 + 64 d1 + 8 d2 + d3 - 8, clipped to 0..1023.

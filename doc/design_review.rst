@@ -159,3 +159,37 @@ Second reading
        boosted.
      - ``sha_sfdr`` (``thin_vmax_v`` over every thin device of the SHA, MDAC1
        and FLASH1); the MDAC cells have no boosted node.
+
+Changes to the plan since the review
+------------------------------------
+
+The changes below were made during design. They have not been through an
+independent review yet. Each lists the case that forced it and the runs that
+cover it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 38 28 28
+
+   * - Case
+     - Failing case
+     - Change
+     - Covered by
+   * - C1
+     - A StrongARM with the signal and reference pairs on its own input
+       kicked the ladder taps by about 100 mV differential at each clock edge.
+       With 14 comparators firing together the FLASH1 thresholds moved by 10 to
+       32 mV, and the offset sigma was 8.5 to 11 mV.
+     - A static preamplifier (gain about 5.5) ahead of the latch, with one pair
+       for INP against REFP and one for INN against REFN, each on its own tail.
+       The 43 comparators draw about 2.5 mW at tt, inside the 6 mW budget of
+       the non-OTA blocks.
+     - ``comparator_offset``, ``subadc_thresholds``, ``converter`` (power and
+       decision timing).
+   * - C2
+     - The OTA output common mode sat up to 25 mV from VCM at ff_hot, outside
+       the 10 mV band of the start-up row.
+     - The CMFB refresh reference comes from a replica of the output stage held
+       at VCM by a small amplifier.
+     - ``ota_settling`` (``cm_error_mv``, ``startup_cycles``), ``converter``
+       (``startup_cycles``).

@@ -41,14 +41,14 @@ C {sky130_stdcells/clkdlybuf4s50_1.sym} 1220 460 0 0 {name=Xfb1 VGND=VSS VNB=VSS
 C {lab_pin.sym} 1180 460 0 0 {name=l_Xfb1_A lab=PH1}
 C {lab_pin.sym} 1260 460 0 1 {name=l_Xfb1_X lab=fb1d}
 T {non-overlap, 1 ns or more at ff_hot} 1330 450 0 0 0.2 0.2 {}
-C {sky130_stdcells/clkdlybuf4s15_1.sym} 1780 460 0 0 {name=Xfb1b VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__}
+C {sky130_stdcells/clkdlybuf4s50_1.sym} 1780 460 0 0 {name=Xfb1b VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__}
 C {lab_pin.sym} 1740 460 0 0 {name=l_Xfb1b_A lab=fb1d}
 C {lab_pin.sym} 1820 460 0 1 {name=l_Xfb1b_X lab=fb1}
 C {sky130_stdcells/clkdlybuf4s50_1.sym} 100 760 0 0 {name=Xfb2 VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__}
 C {lab_pin.sym} 60 760 0 0 {name=l_Xfb2_A lab=PH2}
 C {lab_pin.sym} 140 760 0 1 {name=l_Xfb2_X lab=fb2d}
 T {non-overlap, 1 ns or more at ff_hot} 210 750 0 0 0.2 0.2 {}
-C {sky130_stdcells/clkdlybuf4s15_1.sym} 660 760 0 0 {name=Xfb2b VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__}
+C {sky130_stdcells/clkdlybuf4s50_1.sym} 660 760 0 0 {name=Xfb2b VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__}
 C {lab_pin.sym} 620 760 0 0 {name=l_Xfb2b_A lab=fb2d}
 C {lab_pin.sym} 700 760 0 1 {name=l_Xfb2b_X lab=fb2}
 T {phase 1 early} 0 1060 0 0 0.4 0.4 {}

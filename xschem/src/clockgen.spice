@@ -6,9 +6,9 @@ Xinb clkn VSS VSS VDD VDD clkp sky130_fd_sc_hd__clkinv_2
 Xnor1 clkn fb2 VSS VSS VDD VDD a1 sky130_fd_sc_hd__nor2_2 ; PH1 while CLK high and PH2 off
 Xnor2 clkp fb1 VSS VSS VDD VDD a2 sky130_fd_sc_hd__nor2_2 ; PH2 while CLK low and PH1 off
 Xfb1 PH1 VSS VSS VDD VDD fb1d sky130_fd_sc_hd__clkdlybuf4s50_1 ; non-overlap, 1 ns or more at ff_hot
-Xfb1b fb1d VSS VSS VDD VDD fb1 sky130_fd_sc_hd__clkdlybuf4s15_1
+Xfb1b fb1d VSS VSS VDD VDD fb1 sky130_fd_sc_hd__clkdlybuf4s50_1
 Xfb2 PH2 VSS VSS VDD VDD fb2d sky130_fd_sc_hd__clkdlybuf4s50_1 ; non-overlap, 1 ns or more at ff_hot
-Xfb2b fb2d VSS VSS VDD VDD fb2 sky130_fd_sc_hd__clkdlybuf4s15_1
+Xfb2b fb2d VSS VSS VDD VDD fb2 sky130_fd_sc_hd__clkdlybuf4s50_1
 * phase 1 early
 Xe1a a1 VSS VSS VDD VDD e1n sky130_fd_sc_hd__clkinv_2
 Xe1b e1n VSS VSS VDD VDD PH1E sky130_fd_sc_hd__clkinv_8 ; top-plate switches of SHA and MDAC2
