@@ -39,7 +39,9 @@ build/netlist/%.spice: xschem/%.sch $(wildcard xschem/*.sym) xschem/xschemrc
 # whole converter at one corner, codes and SNDR
 sim: setup netlists
 	signoff sim signoff/adc.toml converter --corner $(CORNER) --out build/signoff/sim | tee build/sim.log
-	@grep -E "^ *(codes|sndr_db)" build/sim.log || { echo "the converter printed no codes"; exit 1; }
+	@test -s build/signoff/sim/spec/converter/$(CORNER)/codes.txt || { echo "the converter gave no codes"; exit 1; }
+	@echo "codes at $(CORNER):"; tr '\n' ' ' < build/signoff/sim/spec/converter/$(CORNER)/codes.txt; echo
+	@grep -o "sndr_db=[^,]*" build/sim.log || { echo "the converter printed no SNDR"; exit 1; }
 
 test: setup check-schematics netlists
 	$(PYTHON) -m pytest -q tests

@@ -237,6 +237,8 @@ side) when P_i and N_i are both set, to -VR/2 when neither is set, and to VCM
 otherwise. Every decoder output is gated by PHA, so all DAC switches are open
 while the stage samples. VREFP passes through a low-Vt PMOS, VREFN through a
 low-Vt NMOS and VCM through a low-Vt transmission gate. No MDAC node is boosted.
+Any switch with a boosted gate must be a g5v0d10v5 device, and every thin switch
+is a low-Vt device whose gate swings between VSS and VDD.
 
 .. list-table::
    :header-rows: 1
@@ -295,7 +297,7 @@ registered on the falling edge. FLASH2 decides shortly after PH1E falls and its
 word is registered on the rising edge. Each word is thus captured half a period
 after its decision and half a period before the next one, at every corner. The
 stage 1 word is delayed by a rising and a falling register, the stage 2 word by
-a falling register, and the three codes are added on the falling edge data and
+a falling register. The three aligned codes are added and the sum is
 registered on the rising edge.
 
 .. list-table::

@@ -156,3 +156,35 @@ Converter bench over its run limit
    time in device evaluation (2,392 transistors). The benches now use
    trapezoidal integration with a relative tolerance of 1e-3 and the KLU
    solver.
+
+Open failures
+-------------
+
+Thin devices above 2.05 V in the SHA spectrum run
+   The ``sha_sfdr`` stress run (SHA, stage 1 and the clock generator, every
+   node saved over six cycles) shows two causes. The kit's standard-cell SPICE
+   gives no junction areas, so the inner node of a series stack (the PMOS pair
+   of a NOR2 in the comparator latch, the NMOS stack of a NAND3 in the MDAC
+   decoder) has almost no capacitance and is pushed 0.6 to 0.8 V past a rail
+   when the stack turns off (2.6 V at tt). In the project's own cells, the
+   latch reset of each comparator couples through the gate-drain capacitance
+   of the latch input pair onto the preamplifier outputs, which sit near VDD
+   when the preamplifier is far from balance, and lifts them 0.46 V above VDD
+   at ff_hot (2.44 V from drain to body of a preamplifier input device). Both
+   are open. The fixes in view are to simulate the standard cells from their
+   extracted layout, and to hold the preamplifier outputs during the latch
+   reset (more capacitance there, or a slower reset edge).
+
+Non-overlap under the real loads
+   In the converter run the non-overlap is 0.93 ns at tt and 0.70 ns at
+   ff_hot, against 1.32 ns and 1.02 ns in the standalone run with 1 pF loads.
+   The phases drive more than that, and the 50% crossing of the loaded phase
+   arrives later. Open: the feedback must be taken after the final drivers
+   with more delay, or the budget checked at the switches' thresholds.
+
+Common-mode start-up after the supply ramp
+   The bench clock starts one cycle after the 0.5 us supply ramp, so no OTA
+   refreshes its CMFB during the ramp and the output common modes start about
+   0.54 V low. They then fall by about 0.45 a cycle, and the last one is within
+   10 mV of VCM about 9 cycles after the ramp at tt, against 8. Open: precharge
+   the sense capacitors during the ramp, or keep the refresh running.
