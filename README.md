@@ -1,6 +1,6 @@
 # vantage-pipe: 10-bit 10 MS/s pipelined ADC on SKY130
 
-vantage-pipe is a 10-bit, 10 MS/s pipelined analog-to-digital converter for SKY130 at 1.8 V. A dedicated sample-and-hold amplifier (SHA) drives two 4-bit multiplying DAC stages with a gain of eight and a 4-bit flash, and digital correction logic (DCL) in SystemVerilog forms the output code. The input is sampled by an improved gate bootstrap: a bootstrapped thick-oxide NMOS in an isolated p-well, with its body on the input, beside a clocked low-Vt PMOS, so the on-resistance stays flat over the input range and no thin device sees more than VDD.
+vantage-pipe is a 10-bit, 10 MS/s pipelined analog-to-digital converter for SKY130 at 1.8 V. A dedicated sample-and-hold amplifier (SHA) drives two 4-bit multiplying DAC stages with a gain of eight and a 4-bit flash, and digital correction logic (DCL) in SystemVerilog forms the output code. The input is sampled by an improved gate bootstrap: a bootstrapped thick-oxide NMOS in an isolated p-well, with its body on the input, beside a clocked low-Vt PMOS, so the on-resistance stays flat over the input range. Every device whose terminals can rise above VDD is a thick-oxide g5v0d10v5 device.
 
 ```
  VINP/VINN ─► SHA ─► MDAC1 (x8) ─► MDAC2 (x8) ─► FLASH3
@@ -36,7 +36,7 @@ Every figure below comes from the schematic (xschem netlists with junction areas
 | MDAC1 settling error after a VR step (project row) | <= 0.7 mV | 0.04 mV | 0.17 mV | 0.04 mV | met |
 | Model SNDR, model agreement, logic, flow | | | | | not built |
 
-The SHA spectrum bench samples the SHA output at the end of each hold phase with MDAC1 and FLASH1 as its load. Transient simulation in ngspice is noiseless, so the SNDR figures hold no thermal noise; the noise estimate from `.noise` is not made yet.
+The SHA spectrum bench samples the SHA output at the end of each hold phase with MDAC1 and FLASH1 as its load. Transient simulation in ngspice is noiseless, so the SNDR figures hold no thermal noise. The noise estimate from `.noise` is not made yet.
 
 Figures not yet met, and every part not built yet, are listed in `signoff/pending`, which CI prints.
 
@@ -44,7 +44,7 @@ Figures not yet met, and every part not built yet, are listed in `signoff/pendin
 
 The project needs the tools of the chip machine on PATH (ngspice, xschem, Icarus Verilog, and `signoff`, the sign-off command), the SKY130 kit under `$PDK_ROOT`, and Python 3 with numpy, scipy and pytest (installed by the commands below).
 
-Run the converter at the typical corner and print its codes and SNDR (this also installs the Python packages and builds the netlists):
+Run the converter at the typical corner and print its codes and SNDR (this also installs the Python packages and builds the netlists, and the simulation takes about 40 minutes on one core):
 
     make sim
 
