@@ -1,0 +1,96 @@
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
+
+import converter  # noqa: E402
+from residue_post import window_mean  # noqa: E402
+
+VDD = 1.8
+PERIOD = converter.PERIOD
+
+
+def clock(time, delay, high, period=PERIOD, edge=0.2e-9):
+    """A trapezoid clock that rises at delay + k * period and stays high for high seconds."""
+    phase = np.mod(time - delay, period)
+    rising = np.clip(phase / edge, 0, 1)
+    falling = np.clip((phase - high) / edge, 0, 1)
+    return VDD * (rising - falling) * (time >= delay)
+
+
+def test_first_settled_takes_the_last_bad_check():
+    ends = np.arange(10.0)
+    assert converter.first_settled(np.array([0, 0, 1, 0, 1, 1, 1, 1, 1, 1], bool), ends) == 4.0
+    assert converter.first_settled(np.ones(10, bool), ends) == 0.0
+    assert converter.first_settled(np.array([1] * 9 + [0], bool), ends) is None
+
+
+def synthetic_run(decay):
+    time = np.arange(0, converter.FIRST_EDGE + 30 * PERIOD, 0.1e-9)
+    waves = {"time": time, "v(clk)": clock(time, converter.FIRST_EDGE, PERIOD / 2)}
+    cycles = np.clip((time - converter.RAMP) / PERIOD, 0, None)
+    error = -0.5 * decay ** cycles
+    for plus, minus, _ in converter.OTA_OUTPUTS.values():
+        waves[f"v(xadc.{plus})"] = converter.VCM + error + 0.1
+        waves[f"v(xadc.{minus})"] = converter.VCM + error - 0.1
+    for cap in converter.BOOST_CAPS:
+        waves[f"v({cap}.top)"] = np.full_like(time, 1.8)
+        waves[f"v({cap}.bot)"] = np.zeros_like(time)
+    return waves
+
+
+@pytest.mark.parametrize("decay, cycles", [(0.5, 6), (0.25, 3)])
+def test_startup_counts_cycles_until_the_common_mode_is_within_10_mv(decay, cycles):
+    waves = synthetic_run(decay)
+    rising = converter.codes.clock_edges(waves["time"], waves["v(clk)"], VDD, rising=True)
+    falling = converter.codes.clock_edges(waves["time"], waves["v(clk)"], VDD, rising=False)
+    found = converter.startup(waves, rising, falling, VDD)
+    # the error at the check k cycles after the ramp is 0.5 * decay ** k, within 10 mV from this count on
+    assert cycles - 1 <= found <= cycles + 1.5
+
+
+def test_startup_never_settled_is_a_fail_value():
+    waves = synthetic_run(1.0)
+    rising = converter.codes.clock_edges(waves["time"], waves["v(clk)"], VDD, rising=True)
+    falling = converter.codes.clock_edges(waves["time"], waves["v(clk)"], VDD, rising=False)
+    assert converter.startup(waves, rising, falling, VDD) > 8
+
+
+def test_power_of_known_currents():
+    time = np.linspace(0, 1e-6, 1001)
+    waves = {"time": time}
+    currents = {"vsupply": -1e-3, "vrefp": -2e-4, "vrefn": 1e-4, "vcm": 0.0, "vcmi": 0.0}
+    for source, current in currents.items():
+        waves[f"i({source})"] = np.full_like(time, current)
+    expected = VDD * 1e-3 + converter.VREFP * 2e-4 - converter.VREFN * 1e-4
+    assert converter.power(waves, VDD, 0.0, 1e-6) == pytest.approx(expected, rel=1e-9)
+
+
+def test_edge_order_finds_a_known_non_overlap():
+    time = np.arange(0, 12 * PERIOD, 0.02e-9)
+    early, late, gap = 0.3e-9, 1.0e-9, 2.0e-9
+    high = PERIOD / 2 - gap - late
+    waves = {"time": time}
+    waves["v(xadc.ph1e)"] = clock(time, 0, high)
+    waves["v(xadc.ph1)"] = clock(time, 0, high + early)
+    waves["v(xadc.ph2e)"] = clock(time, PERIOD / 2, high)
+    waves["v(xadc.ph2)"] = clock(time, PERIOD / 2, high + early)
+    waves["v(xadc.ck1)"] = clock(time, high + 0.5e-9, PERIOD / 2)
+    waves["v(xadc.ck2)"] = clock(time, PERIOD / 2 + high + 0.7e-9, PERIOD / 2)
+    for name in converter.STAGE_BITS[:14]:
+        waves[f"v({name})"] = np.zeros_like(time)
+    margins = converter.edge_order(waves, VDD, PERIOD, 10 * PERIOD)
+    assert margins["nonoverlap_ns"] == pytest.approx((PERIOD / 2 - high - early) * 1e9, abs=0.02)
+    assert margins["ck1_after_ph1e_ns"] == pytest.approx(0.5, abs=0.02)
+    assert margins["ck2_after_ph2e_ns"] == pytest.approx(0.7, abs=0.02)
+
+
+def test_window_mean_averages_a_ringing_reference():
+    time = np.linspace(0, 10e-9, 10001)
+    ringing = 0.511 + 0.001 * np.where(np.arange(time.size) % 2, 1, -1)
+    assert window_mean(time, ringing, 9e-9, 5e-9) == pytest.approx(0.511, abs=5e-5)
+    ramp = time * 1e6
+    assert window_mean(time, ramp, 8e-9, 4e-9) == pytest.approx(6e-3, rel=1e-6)
