@@ -163,20 +163,20 @@ def edge_order(waves, vdd, first, last):
     }
 
     # the last FLASH1 bit to settle against the start of the MDAC1 amplify phase
+    toggles = []
+    for name in STAGE_BITS[:14]:
+        for rising in (True, False):
+            try:
+                toggles.append(codes.clock_edges(clock_time, waves[f"v({name})"], vdd, rising=rising))
+            except ValueError:
+                continue
+    toggles = np.concatenate(toggles) if toggles else np.array([])
     settled = []
     for time in edges["ph2e", False]:
         start = edges["ph1", True][edges["ph1", True] > time]
         if not start.size:
             continue
-        changes = [time]
-        for name in STAGE_BITS[:14]:
-            for rising in (True, False):
-                try:
-                    found = codes.clock_edges(clock_time, waves[f"v({name})"], vdd, rising=rising)
-                except ValueError:
-                    continue
-                found = found[(found > time) & (found < start[0] + 20e-9)]
-                changes += list(found)
+        changes = [time, *toggles[(toggles > time) & (toggles < start[0] + 20e-9)]]
         settled.append((start[0] - max(changes)) * 1e9)
     margins["flash1_before_amplify_ns"] = min(settled)
     return margins

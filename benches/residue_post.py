@@ -37,6 +37,7 @@ def main():
         raise SystemExit("residue_post: the run is shorter than the input sequence")
 
     # the ideal residue takes the reference that reaches the MDAC, which the ladders load through the source resistance
+    reference = waves["v(refp)"] - waves["v(refn)"]
     inputs, outputs, stage_codes, references = [], [], [], []
     for cycle in range(WARM_CYCLES + 1, len(levels), 2):
         sampled = rising[cycle + 1]
@@ -47,7 +48,7 @@ def main():
         inputs.append(vin)
         outputs.append(out)
         stage_codes.append(int(codes.stage_code(bits[:7], bits[7:])))
-        references.append(window_mean(time, waves["v(refp)"] - waves["v(refn)"], read, REFERENCE_WINDOW))
+        references.append(window_mean(time, reference, read, REFERENCE_WINDOW))
 
     references = np.array(references)
     worst = residue.residue_error(np.array(inputs), np.array(outputs), code=np.array(stage_codes), vr=references)
