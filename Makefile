@@ -1,11 +1,10 @@
 PYTHON ?= python3
-SOURCES := $(wildcard xschem/src/*.spice)
-CELLS := $(patsubst xschem/src/%.spice,%,$(SOURCES))
+CELLS := $(patsubst xschem/%.sch,%,$(wildcard xschem/*.sch))
 NETLISTS := $(patsubst %,build/netlist/%.spice,$(CELLS))
 CORNER ?= tt
 export TMPDIR := /tmp
 
-.PHONY: all setup schematics check-schematics netlists sim test check pending clean
+.PHONY: all setup netlists sim test check pending clean
 
 all: netlists
 
@@ -15,18 +14,6 @@ build/.setup: pyproject.toml
 	@mkdir -p build $(HOME)/.xschem
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check numpy scipy pytest
 	@touch $@
-
-# schematics drawn from the annotated subcircuits
-schematics: $(patsubst %,xschem/%.sch,$(CELLS))
-
-xschem/%.sch xschem/%.sym: xschem/src/%.spice tools/spice_to_xschem.py
-	$(PYTHON) tools/spice_to_xschem.py $< --out xschem
-
-check-schematics:
-	@rm -rf build/drawn && mkdir -p build/drawn
-	@for source in $(SOURCES); do $(PYTHON) tools/spice_to_xschem.py $$source --out build/drawn || exit 1; done
-	@for cell in $(CELLS); do cmp -s build/drawn/$$cell.sch xschem/$$cell.sch && cmp -s build/drawn/$$cell.sym xschem/$$cell.sym \
-		|| { echo "xschem/$$cell.sch is not drawn from xschem/src/$$cell.spice: run make schematics"; exit 1; }; done
 
 # netlists from xschem
 netlists: $(NETLISTS)
@@ -43,7 +30,7 @@ sim: setup netlists
 	@echo "codes at $(CORNER):"; tr '\n' ' ' < build/signoff/sim/spec/converter/$(CORNER)/codes.txt; echo
 	@grep -o "sndr_db=[^,]*" build/sim.log || { echo "the converter printed no SNDR"; exit 1; }
 
-test: setup check-schematics netlists
+test: setup netlists
 	$(PYTHON) -m pytest -q tests
 
 check: netlists

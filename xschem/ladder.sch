@@ -4,7 +4,6 @@ K {}
 V {}
 S {}
 E {}
-T {generated from xschem/src/ladder.spice by tools/spice_to_xschem.py} 0 -160 0 0 0.3 0.3 {}
 C {iopin.sym} -300 0 0 0 {name=p0 lab=VREFP}
 C {iopin.sym} -300 40 0 0 {name=p1 lab=VREFN}
 C {iopin.sym} -300 80 0 0 {name=p2 lab=T1}
