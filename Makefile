@@ -4,7 +4,7 @@ NETLISTS := $(patsubst %,build/netlist/%.spice,$(CELLS))
 CORNER ?= tt
 export TMPDIR := /tmp
 
-.PHONY: all setup netlists sim test check pending clean
+.PHONY: all setup netlists layout layout-png sim test check pending clean
 
 all: netlists
 
@@ -23,6 +23,21 @@ build/netlist/%.spice: xschem/%.sch $(wildcard xschem/*.sym) xschem/xschemrc
 	cd xschem && xschem -n -s -q -x --rcfile xschemrc -o ../build/netlist $*.sch >/dev/null
 	@test -s $@ || { echo "xschem wrote no netlist for $*"; exit 1; }
 
+# drawn front end, from the kit's device generators
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+
+layout: build/layout/sha_frontend.gds
+
+build/layout/sha_frontend.gds: layout/sha_frontend.tcl
+	@mkdir -p build/layout
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/sha_frontend.tcl > build/layout/magic.log 2>&1 < /dev/null
+	@test -s $@ || { echo "magic wrote no $@, see build/layout/magic.log"; exit 1; }
+
+layout-png: doc/sha_frontend.png
+
+doc/sha_frontend.png: build/layout/sha_frontend.gds layout/png.py
+	klayout -zz -rd gds=$< -rd png=$@ -r layout/png.py
+
 # whole converter at one corner, codes and SNDR
 sim: setup netlists
 	signoff sim signoff/adc.toml converter --corner $(CORNER) --out build/signoff/sim | tee build/sim.log
@@ -30,10 +45,10 @@ sim: setup netlists
 	@echo "codes at $(CORNER):"; tr '\n' ' ' < build/signoff/sim/spec/converter/$(CORNER)/codes.txt; echo
 	@grep -o "sndr_db=[^,]*" build/sim.log || { echo "the converter printed no SNDR"; exit 1; }
 
-test: setup netlists
+test: setup netlists layout
 	$(PYTHON) -m pytest -q tests
 
-check: netlists
+check: netlists layout
 	signoff run signoff/adc.toml
 
 pending:

@@ -1,12 +1,13 @@
 bootstrap switch on-resistance, boost and thin-device stress over the input range
 
-* one switch with its own input, clock resistors, 1.2 pF load and test current
+* one switch with its own input, clock resistors, well junction, 1.2 pF load and test current
 .subckt switch_slice ph1_source ph1b_source vdd vcmi level=0.9
 vin in_source 0 {level}
 rin in_source in 50
 rph1 ph1_source ph1 100
 rph1b ph1b_source ph1b 100
 xd in out ph1 ph1b vdd 0 bootstrap_switch
+dwell in vdd sky130_fd_pr__model__parasitic__diode_pw2dn_noresistor area=238.6 pj=61.8
 xload vcmi out sky130_fd_pr__cap_mim_m3_1 W=12.1 L=12.1 MF=4 m=4
 itest out 0 pulse(0 100u 120n 500p 500p 28n 1)
 .ends

@@ -106,28 +106,3 @@ C {lab_pin.sym} 1800 1630 0 1 {name=l_MFNP_D lab=BOTN}
 C {lab_pin.sym} 1760 1600 0 0 {name=l_MFNP_G lab=PH2B}
 C {lab_pin.sym} 1800 1570 0 1 {name=l_MFNP_S lab=OUTN}
 C {lab_pin.sym} 1800 1600 0 1 {name=l_MFNP_B lab=VDD}
-T {wiring} 0 1900 0 0 0.4 0.4 {}
-C {capa.sym} 100 1980 0 0 {name=Cwire_vinp value=30f m=1}
-C {lab_pin.sym} 100 1950 0 0 {name=l_Cwire_vinp_p lab=VINP}
-C {lab_pin.sym} 100 2010 0 0 {name=l_Cwire_vinp_m lab=VSS}
-C {capa.sym} 660 1980 0 0 {name=Cwire_vinn value=30f m=1}
-C {lab_pin.sym} 660 1950 0 0 {name=l_Cwire_vinn_p lab=VINN}
-C {lab_pin.sym} 660 2010 0 0 {name=l_Cwire_vinn_m lab=VSS}
-C {capa.sym} 1220 1980 0 0 {name=Cwire_botp value=20f m=1}
-C {lab_pin.sym} 1220 1950 0 0 {name=l_Cwire_botp_p lab=BOTP}
-C {lab_pin.sym} 1220 2010 0 0 {name=l_Cwire_botp_m lab=VSS}
-C {capa.sym} 1780 1980 0 0 {name=Cwire_botn value=20f m=1}
-C {lab_pin.sym} 1780 1950 0 0 {name=l_Cwire_botn_p lab=BOTN}
-C {lab_pin.sym} 1780 2010 0 0 {name=l_Cwire_botn_m lab=VSS}
-C {capa.sym} 100 2280 0 0 {name=Cwire_topp value=30f m=1}
-C {lab_pin.sym} 100 2250 0 0 {name=l_Cwire_topp_p lab=TOPP}
-C {lab_pin.sym} 100 2310 0 0 {name=l_Cwire_topp_m lab=VSS}
-C {capa.sym} 660 2280 0 0 {name=Cwire_topn value=30f m=1}
-C {lab_pin.sym} 660 2250 0 0 {name=l_Cwire_topn_p lab=TOPN}
-C {lab_pin.sym} 660 2310 0 0 {name=l_Cwire_topn_m lab=VSS}
-C {capa.sym} 1220 2280 0 0 {name=Cwire_outp value=30f m=1}
-C {lab_pin.sym} 1220 2250 0 0 {name=l_Cwire_outp_p lab=OUTP}
-C {lab_pin.sym} 1220 2310 0 0 {name=l_Cwire_outp_m lab=VSS}
-C {capa.sym} 1780 2280 0 0 {name=Cwire_outn value=30f m=1}
-C {lab_pin.sym} 1780 2250 0 0 {name=l_Cwire_outn_p lab=OUTN}
-C {lab_pin.sym} 1780 2310 0 0 {name=l_Cwire_outn_m lab=VSS}
