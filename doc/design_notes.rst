@@ -9,7 +9,7 @@ gate bootstrap of "A 10b 150 MSample/s 1.8V 123 mW CMOS A/D Converter"
 (section III.1). The sampler is a thick-oxide NMOS (MN) with a bootstrapped gate,
 in parallel with a low-Vt PMOS (MP) whose gate is PH1B. MN sits in an isolated
 p-well over deep n-well with its body tied to IN, so its threshold does not rise
-with the input. The p-well to deep n-well junction is modelled by DW.
+with the input.
 
 While PH1 is low, MC charges the top plate of the boost capacitor CB to VDD, MB
 holds its bottom plate at VSS, and MG holds the sampler gate G at VSS. When PH1
@@ -39,11 +39,15 @@ stays far above the SHA loop crossover. PH1E falls before PH1, so the top plate
 opens first and the charge injected by the input switch does not reach the
 sampled charge.
 
-The kit's plain ``diode_pw2nd_05v5`` gives a series resistance that ngspice turns
-into a near-short under the kit's scale option, which breaks the transient at
-large areas. DW therefore uses the kit's ``diode_pw2nd_05v5_esd`` wrapper, which
-contains the same junction with that resistance removed. Its area is the well
-area divided by the wrapper's factor of 1.54.
+The p-well to deep n-well junction of each sampler is not part of the cell,
+because Magic extracts no device for it and LVS would find a schematic diode
+unmatched. ``spice/sha.spice`` places it on each input with its cathode on VDD,
+sized as drawn (14.98 x 15.93 um, 238.6 um2 and 61.8 um). The combined
+library's ``diode_pw2dn`` card carries a series resistance that ngspice turns
+into a near-short under the library's scale option, so the junction uses the
+kit's ``diode_pw2dn_noresistor`` card. ``spice/well_junction.spice`` sets its
+two corner factors from the combined library's own pw2dn factors, so both cards
+give the same capacitance (84.9 fF at 0.9 V reverse bias at tt).
 
 The table gives each device's largest voltage between any two of its terminals
 in normal operation at 1.98 V and 105 C, taken from the ``switch_ron`` testbench
@@ -69,11 +73,6 @@ and a transient of the front end tracking a full-scale 4.92 MHz sine with VCMI a
      - thin
      - 1.99
      - All terminals between VSS and VDD
-   * - DW
-     - diode_pw2nd_05v5_esd
-     - n/a
-     - 1.40
-     - Reverse biased by VDD - IN
    * - CB
      - cap_mim_m3_1
      - n/a
