@@ -4,7 +4,7 @@ NETLISTS := $(patsubst %,build/netlist/%.spice,$(CELLS))
 CORNER ?= tt
 export TMPDIR := /tmp
 
-.PHONY: all setup netlists sim test check pending clean
+.PHONY: all setup netlists sim test check pending crossings clean
 
 all: netlists
 
@@ -38,6 +38,16 @@ check: netlists
 
 pending:
 	@cat signoff/pending
+
+# shortest bench of each block at the crossings of the specification's ranges, outside CI
+CROSSINGS := ss_hot_low,ff_hot_low,ss_passives_low,ff_passives_high
+CROSSING_BENCHES := switch_ron loops comparator_offset subadc_thresholds mdac1_residue sha_sfdr converter
+
+crossings: setup netlists
+	signoff sim benches/crossings.toml $(CROSSING_BENCHES) --corner $(CROSSINGS) -j 2 --out build/crossings \
+		> build/crossings.log 2>&1; status=$$?; cat build/crossings.log; \
+		$(PYTHON) benches/crossings_report.py build/crossings $(CROSSINGS) "$(CROSSING_BENCHES)" > runs/crossings.tmp \
+		&& mv runs/crossings.tmp runs/crossings.md && exit $$status
 
 clean:
 	rm -rf build

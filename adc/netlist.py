@@ -186,3 +186,42 @@ def mos_devices(netlist, cell=None, instance=None, nets=None, opaque=()):
     prefix = instance.lower() + "." if instance else ""
     expand(netlist.subcircuits[cell].elements, prefix, dict(zip(ports, outer)), 0)
     return devices
+
+
+def open_gate(text, cell, device, copy):
+    """A copy of subcircuit cell, named copy, whose device has its gate on a port of its own.
+
+    The copy has two more ports than the cell: the net that drove the gate, then the gate.
+    A loop through that gate can then be opened by a bench for a loop-gain injection.
+    """
+    lines = text.splitlines()
+    start = next((index for index, line in enumerate(lines)
+                  if _split(line)[:2] == [".subckt", cell.lower()]), None)
+    if start is None:
+        raise ValueError(f"no subcircuit {cell}")
+    end = next((index for index in range(start + 1, len(lines)) if _split(lines[index])[:1] == [".ends"]), None)
+    if end is None:
+        raise ValueError(f"subcircuit {cell} has no .ends")
+
+    body = []
+    for line in lines[start + 1:end]:
+        if line.lstrip().startswith("+") and body:
+            body[-1] += " " + line.lstrip()[1:].strip()
+        else:
+            body.append(line.strip())
+    header = lines[start].strip()
+
+    found = [index for index, line in enumerate(body) if line.split()[:1] and line.split()[0].lower() == device.lower()]
+    if len(found) != 1:
+        raise ValueError(f"subcircuit {cell} holds {len(found)} devices named {device}")
+    tokens = body[found[0]].split()
+    if len(tokens) < 6 or "=" in "".join(tokens[1:5]):
+        raise ValueError(f"{device} in {cell} is not a four-terminal device: {body[found[0]]}")
+    driver = tokens[2]
+    gate = f"{driver}_opened"
+    ports = [token.lower() for token in _split(header)[2:]]
+    if driver.lower() in ports:
+        raise ValueError(f"the gate of {device} is the port {driver}, which needs no copy")
+    tokens[2] = gate
+    body[found[0]] = " ".join(tokens)
+    return "\n".join([f"{header.split()[0]} {copy} {' '.join(header.split()[2:])} {driver} {gate}", *body, ".ends", ""])

@@ -14,7 +14,7 @@ from pathlib import Path
 
 import numpy as np
 
-from stimulus import PERIOD, ROOT, VCM, VCMI, VREFN, VREFP, simulate, sine, sources
+from stimulus import PERIOD, REGISTERS, ROOT, VCM, VCMI, VREFN, VREFP, kit_cells, registers, simulate, sine, sources
 
 from adc import codes, liberty, spectrum  # noqa: E402
 
@@ -30,6 +30,8 @@ FLASH_BITS = [f"b{index}" for index in range(1, 16)]
 OTA_OUTPUTS = {"sha": ("shp", "shn", False), "mdac1": ("r1p", "r1n", True), "mdac2": ("r2p", "r2n", False)}
 BOOST_CAPS = ["xadc.xsha.xfe.xbp", "xadc.xsha.xfe.xbn"]
 LIBERTY = {"tt": "tt_025C_1v80", "ss": "ss_n40C_1v60", "ff": "ff_100C_1v95"}
+OPTIONS = ".options reltol=1e-3 klu"
+STEP = "4n"
 
 
 def deck(environment):
@@ -50,10 +52,16 @@ def deck(environment):
 {sine(AMPLITUDE, frequency)}
 xadc inp inn clk refp refn cm cmi ibias1 ibias2 ibias3 {ports} vdd 0 adc
 
-.options reltol=1e-3 klu
-.tran 0.5n {stop:.6g} uic
+* correction logic registers: FLASH1 and FLASH3 on the falling edge, FLASH2 on the rising edge
+{kit_cells(REGISTERS.values())}
+{registers(STAGE_BITS[:14] + FLASH_BITS, "falling")}
+{registers(STAGE_BITS[14:], "rising")}
+
+{OPTIONS}
+.tran {STEP} {stop:.6g} uic
 .save {' '.join(saves)}
 .control
+set num_threads=1
 run
 write converter.raw
 .endc

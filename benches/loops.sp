@@ -45,8 +45,10 @@ rshafn shaj shabn {tau/1.2p}
 rshapp shai vxsha {tau/0.3p}
 rshapn shaj vxsha {tau/0.3p}
 
-* mdac1 amplify
-xm1 m1i m1j m1op m1on vcm ibm1 pha phab phr phrb vddm1 vss ota
+* mdac1 amplify, in a copy of the ota whose reference amplifier input is a port
+xm1 m1i m1j m1op m1on vcm ibm1 pha phab phr phrb vddm1 vss m1rout m1rin ota_open
+vcref m1rout m1rin dc 0 ac 0
+icref vss m1rin dc 0 ac 0
 vm1p m1op m1lp dc 0 ac 1
 vm1n m1on m1ln dc 0 ac 1 180
 im1p vss m1lp dc 0 ac 0
@@ -248,18 +250,76 @@ foreach loop sha mdac1 mdac2
   echo "cm_pm_{$loop}_deg = $&pm"
 end
 
-* swing of mdac1: step the reference level of the dac caps so the output walks away from VCM,
-* and read the amplifier gain at each point until it falls under 72 dB
+* reference amplifier loop, opened at the gate of MRA1, with the refresh switches open (state 0) and closed (state 1)
 foreach source isha5 im15 im25
   alter $source acmag=0
 end
+let supply = {vdd}
+set supply = "$&supply"
+set cmref = 180
+foreach state 0 1
+  if $state gt 0
+    alter vpha dc=0
+    alter vphab dc=$supply
+    alter vphr dc=$supply
+    alter vphrb dc=0
+  end
+  alter vcref acmag=1
+  alter icref acmag=0
+  ac dec 40 1e3 1e10
+  let tv_ref = -v(m1rout)/v(m1rin)
+  set voltage_run = $curplot
+  alter vcref acmag=0
+  alter icref acmag=1
+  ac dec 40 1e3 1e10
+  let ti_ref = -i(vcref)/(i(vcref)+1)
+  let tt = ({$voltage_run}.tv_ref*ti_ref-1)/({$voltage_run}.tv_ref+ti_ref+2)
+  let tm = mag(tt)
+  let tp = cph(tt)*180/pi
+  let n = length(tm)
+  let k = 1
+  let fc = 0
+  let pc = 0
+  while k lt n
+    if tm[k] lt 1
+      if fc eq 0
+        let x = ln(tm[k-1])/(ln(tm[k-1])-ln(tm[k]))
+        let fc = exp(ln(real(frequency[k-1]))+x*(ln(real(frequency[k]))-ln(real(frequency[k-1]))))/1e6
+        let pc = tp[k-1]+x*(tp[k]-tp[k-1])
+      end
+    end
+    let k = k + 1
+  end
+  let low = db(tm[0])
+  let pm = 180+pc
+  echo "cmref_state{$state}_gain_db = $&low"
+  echo "cmref_state{$state}_crossover_mhz = $&fc"
+  echo "cmref_state{$state}_pm_deg = $&pm"
+  if fc eq 0
+    echo "error: the reference loop gain never falls to one"
+    let pm = -1000
+  end
+  let worse = pm lt $cmref
+  if worse
+    set cmref = "$&pm"
+  end
+  alter icref acmag=0
+end
+alter vpha dc=$supply
+alter vphab dc=0
+alter vphr dc=0
+alter vphrb dc=$supply
+echo "pm_cmref_deg = $cmref"
+
+* swing of mdac1: step the reference level of the dac caps so the output walks away from VCM,
+* and read the amplifier gain at each point until it falls under 72 dB
 alter vm1p acmag=1
 alter vm1n acmag=1
 foreach direction 1 -1
   set last = 0
   set lastgain = 100
   set edge = 0
-  foreach step 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20
+  foreach step 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22 23 24 25 26 27 28 29 30 31 32 33 34 35 36
     let offset = $direction*$step*0.0036
     let high = 0.9+offset
     let low = 0.9-offset
@@ -281,7 +341,8 @@ foreach direction 1 -1
     destroy all
   end
   if $edge eq 0
-    set edge = $last
+    echo "error: the gain stays at or above 72 dB to the end of the sweep, $last V"
+    set edge = -1
   end
   if $direction gt 0
     set up = $edge

@@ -1,4 +1,4 @@
-mdac1 residue at the end of the amplify phase, every sub-range after the opposite extreme
+mdac1 residue at the end of the amplify phase, every sub-range after the opposite end of the range
 .include ../spice/stage.spice
 .include ../spice/subadc.spice
 
@@ -22,75 +22,45 @@ rclock clock_source clk 50
 xclk clk ph1 ph1b ph1e ph1eb ph2 ph2b ph2e ph2eb ck1 ck2 vdd 0 clockgen
 
 * written by benches/residue_inputs.py: two inputs 5 mV inside the edges of every
-* sub-range, each after an input of the opposite extreme, changed 10 ns into PH1
-vinp inp_source 0 pwl( 0 0.9 3.1e-07 0.90000 3.105e-07 0.90000 4.1e-07 0.90000 4.105e-07 0.90000
-+ 5.1e-07 0.90000 5.105e-07 0.90000 6.1e-07 0.90000 6.105e-07 0.90000
-+ 7.1e-07 0.90000 7.105e-07 0.90000 8.1e-07 0.90000 8.105e-07 0.90000
-+ 9.1e-07 0.90000 9.105e-07 0.90000 1.01e-06 0.90000 1.01e-06 0.90000
-+ 1.11e-06 0.90000 1.11e-06 1.15000 1.21e-06 1.15000 1.21e-06 0.64650
-+ 1.31e-06 0.64650 1.31e-06 1.15000 1.41e-06 1.15000 1.411e-06 0.68950
-+ 1.51e-06 0.68950 1.51e-06 1.15000 1.61e-06 1.15000 1.61e-06 0.69450
-+ 1.71e-06 0.69450 1.71e-06 1.15000 1.81e-06 1.15000 1.811e-06 0.72150
-+ 1.91e-06 0.72150 1.91e-06 1.15000 2.01e-06 1.15000 2.01e-06 0.72650
-+ 2.11e-06 0.72650 2.11e-06 1.15000 2.21e-06 1.15000 2.21e-06 0.75350
-+ 2.31e-06 0.75350 2.31e-06 1.15000 2.41e-06 1.15000 2.41e-06 0.75850
-+ 2.51e-06 0.75850 2.51e-06 1.15000 2.61e-06 1.15000 2.61e-06 0.78550
-+ 2.71e-06 0.78550 2.71e-06 1.15000 2.81e-06 1.15000 2.81e-06 0.79050
-+ 2.91e-06 0.79050 2.91e-06 1.15000 3.01e-06 1.15000 3.01e-06 0.81750
-+ 3.11e-06 0.81750 3.11e-06 1.15000 3.21e-06 1.15000 3.21e-06 0.82250
-+ 3.31e-06 0.82250 3.31e-06 1.15000 3.41e-06 1.15000 3.41e-06 0.84950
-+ 3.51e-06 0.84950 3.51e-06 1.15000 3.61e-06 1.15000 3.61e-06 0.85450
-+ 3.71e-06 0.85450 3.71e-06 1.15000 3.81e-06 1.15000 3.81e-06 0.88150
-+ 3.91e-06 0.88150 3.911e-06 1.15000 4.01e-06 1.15000 4.01e-06 0.88650
-+ 4.11e-06 0.88650 4.11e-06 0.65000 4.21e-06 0.65000 4.21e-06 0.91350
-+ 4.31e-06 0.91350 4.31e-06 0.65000 4.41e-06 0.65000 4.41e-06 0.91850
-+ 4.51e-06 0.91850 4.51e-06 0.65000 4.61e-06 0.65000 4.61e-06 0.94550
-+ 4.71e-06 0.94550 4.711e-06 0.65000 4.81e-06 0.65000 4.81e-06 0.95050
-+ 4.91e-06 0.95050 4.91e-06 0.65000 5.01e-06 0.65000 5.01e-06 0.97750
-+ 5.11e-06 0.97750 5.11e-06 0.65000 5.21e-06 0.65000 5.21e-06 0.98250
-+ 5.31e-06 0.98250 5.31e-06 0.65000 5.41e-06 0.65000 5.41e-06 1.00950
-+ 5.51e-06 1.00950 5.51e-06 0.65000 5.61e-06 0.65000 5.61e-06 1.01450
-+ 5.71e-06 1.01450 5.71e-06 0.65000 5.81e-06 0.65000 5.81e-06 1.04150
-+ 5.91e-06 1.04150 5.91e-06 0.65000 6.01e-06 0.65000 6.01e-06 1.04650
-+ 6.11e-06 1.04650 6.11e-06 0.65000 6.21e-06 0.65000 6.21e-06 1.07350
-+ 6.31e-06 1.07350 6.31e-06 0.65000 6.41e-06 0.65000 6.41e-06 1.07850
-+ 6.51e-06 1.07850 6.51e-06 0.65000 6.61e-06 0.65000 6.61e-06 1.10550
-+ 6.71e-06 1.10550 6.71e-06 0.65000 6.81e-06 0.65000 6.81e-06 1.11050
-+ 6.91e-06 1.11050 6.91e-06 0.65000 7.01e-06 0.65000 7.01e-06 1.15350)
-vinn inn_source 0 pwl( 0 0.9 3.1e-07 0.90000 3.105e-07 0.90000 4.1e-07 0.90000 4.105e-07 0.90000
-+ 5.1e-07 0.90000 5.105e-07 0.90000 6.1e-07 0.90000 6.105e-07 0.90000
-+ 7.1e-07 0.90000 7.105e-07 0.90000 8.1e-07 0.90000 8.105e-07 0.90000
-+ 9.1e-07 0.90000 9.105e-07 0.90000 1.01e-06 0.90000 1.01e-06 0.90000
-+ 1.11e-06 0.90000 1.11e-06 0.65000 1.21e-06 0.65000 1.21e-06 1.15350
-+ 1.31e-06 1.15350 1.31e-06 0.65000 1.41e-06 0.65000 1.411e-06 1.11050
-+ 1.51e-06 1.11050 1.51e-06 0.65000 1.61e-06 0.65000 1.61e-06 1.10550
-+ 1.71e-06 1.10550 1.71e-06 0.65000 1.81e-06 0.65000 1.811e-06 1.07850
-+ 1.91e-06 1.07850 1.91e-06 0.65000 2.01e-06 0.65000 2.01e-06 1.07350
-+ 2.11e-06 1.07350 2.11e-06 0.65000 2.21e-06 0.65000 2.21e-06 1.04650
-+ 2.31e-06 1.04650 2.31e-06 0.65000 2.41e-06 0.65000 2.41e-06 1.04150
-+ 2.51e-06 1.04150 2.51e-06 0.65000 2.61e-06 0.65000 2.61e-06 1.01450
-+ 2.71e-06 1.01450 2.71e-06 0.65000 2.81e-06 0.65000 2.81e-06 1.00950
-+ 2.91e-06 1.00950 2.91e-06 0.65000 3.01e-06 0.65000 3.01e-06 0.98250
-+ 3.11e-06 0.98250 3.11e-06 0.65000 3.21e-06 0.65000 3.21e-06 0.97750
-+ 3.31e-06 0.97750 3.31e-06 0.65000 3.41e-06 0.65000 3.41e-06 0.95050
-+ 3.51e-06 0.95050 3.51e-06 0.65000 3.61e-06 0.65000 3.61e-06 0.94550
-+ 3.71e-06 0.94550 3.71e-06 0.65000 3.81e-06 0.65000 3.81e-06 0.91850
-+ 3.91e-06 0.91850 3.911e-06 0.65000 4.01e-06 0.65000 4.01e-06 0.91350
-+ 4.11e-06 0.91350 4.11e-06 1.15000 4.21e-06 1.15000 4.21e-06 0.88650
-+ 4.31e-06 0.88650 4.31e-06 1.15000 4.41e-06 1.15000 4.41e-06 0.88150
-+ 4.51e-06 0.88150 4.51e-06 1.15000 4.61e-06 1.15000 4.61e-06 0.85450
-+ 4.71e-06 0.85450 4.711e-06 1.15000 4.81e-06 1.15000 4.81e-06 0.84950
-+ 4.91e-06 0.84950 4.91e-06 1.15000 5.01e-06 1.15000 5.01e-06 0.82250
-+ 5.11e-06 0.82250 5.11e-06 1.15000 5.21e-06 1.15000 5.21e-06 0.81750
-+ 5.31e-06 0.81750 5.31e-06 1.15000 5.41e-06 1.15000 5.41e-06 0.79050
-+ 5.51e-06 0.79050 5.51e-06 1.15000 5.61e-06 1.15000 5.61e-06 0.78550
-+ 5.71e-06 0.78550 5.71e-06 1.15000 5.81e-06 1.15000 5.81e-06 0.75850
-+ 5.91e-06 0.75850 5.91e-06 1.15000 6.01e-06 1.15000 6.01e-06 0.75350
-+ 6.11e-06 0.75350 6.11e-06 1.15000 6.21e-06 1.15000 6.21e-06 0.72650
-+ 6.31e-06 0.72650 6.31e-06 1.15000 6.41e-06 1.15000 6.41e-06 0.72150
-+ 6.51e-06 0.72150 6.51e-06 1.15000 6.61e-06 1.15000 6.61e-06 0.69450
-+ 6.71e-06 0.69450 6.71e-06 1.15000 6.81e-06 1.15000 6.81e-06 0.68950
-+ 6.91e-06 0.68950 6.91e-06 1.15000 7.01e-06 1.15000 7.01e-06 0.64650)
+* sub-range, each after one from the opposite end of the range, changed 10 ns into PH1
+vinp inp_source 0 pwl( 0 0.9 3.1e-07 0.90000 3.105e-07 1.15000 4.1e-07 1.15000 4.105e-07 1.15000
++ 5.1e-07 1.15000 5.105e-07 1.15000 6.1e-07 1.15000 6.105e-07 1.15000
++ 7.1e-07 1.15000 7.105e-07 1.15000 8.1e-07 1.15000 8.105e-07 1.15000
++ 9.1e-07 1.15000 9.105e-07 1.15000 1.01e-06 1.15000 1.01e-06 1.15000
++ 1.11e-06 1.15000 1.11e-06 0.64650 1.21e-06 0.64650 1.21e-06 0.91350
++ 1.31e-06 0.91350 1.31e-06 0.68950 1.41e-06 0.68950 1.411e-06 0.91850
++ 1.51e-06 0.91850 1.51e-06 0.69450 1.61e-06 0.69450 1.61e-06 0.94550
++ 1.71e-06 0.94550 1.71e-06 0.72150 1.81e-06 0.72150 1.811e-06 0.95050
++ 1.91e-06 0.95050 1.91e-06 0.72650 2.01e-06 0.72650 2.01e-06 0.97750
++ 2.11e-06 0.97750 2.11e-06 0.75350 2.21e-06 0.75350 2.21e-06 0.98250
++ 2.31e-06 0.98250 2.31e-06 0.75850 2.41e-06 0.75850 2.41e-06 1.00950
++ 2.51e-06 1.00950 2.51e-06 0.78550 2.61e-06 0.78550 2.61e-06 1.01450
++ 2.71e-06 1.01450 2.71e-06 0.79050 2.81e-06 0.79050 2.81e-06 1.04150
++ 2.91e-06 1.04150 2.91e-06 0.81750 3.01e-06 0.81750 3.01e-06 1.04650
++ 3.11e-06 1.04650 3.11e-06 0.82250 3.21e-06 0.82250 3.21e-06 1.07350
++ 3.31e-06 1.07350 3.31e-06 0.84950 3.41e-06 0.84950 3.41e-06 1.07850
++ 3.51e-06 1.07850 3.51e-06 0.85450 3.61e-06 0.85450 3.61e-06 1.10550
++ 3.71e-06 1.10550 3.71e-06 0.88150 3.81e-06 0.88150 3.81e-06 1.11050
++ 3.91e-06 1.11050 3.911e-06 0.88650 4.01e-06 0.88650 4.01e-06 1.15350)
+vinn inn_source 0 pwl( 0 0.9 3.1e-07 0.90000 3.105e-07 0.65000 4.1e-07 0.65000 4.105e-07 0.65000
++ 5.1e-07 0.65000 5.105e-07 0.65000 6.1e-07 0.65000 6.105e-07 0.65000
++ 7.1e-07 0.65000 7.105e-07 0.65000 8.1e-07 0.65000 8.105e-07 0.65000
++ 9.1e-07 0.65000 9.105e-07 0.65000 1.01e-06 0.65000 1.01e-06 0.65000
++ 1.11e-06 0.65000 1.11e-06 1.15350 1.21e-06 1.15350 1.21e-06 0.88650
++ 1.31e-06 0.88650 1.31e-06 1.11050 1.41e-06 1.11050 1.411e-06 0.88150
++ 1.51e-06 0.88150 1.51e-06 1.10550 1.61e-06 1.10550 1.61e-06 0.85450
++ 1.71e-06 0.85450 1.71e-06 1.07850 1.81e-06 1.07850 1.811e-06 0.84950
++ 1.91e-06 0.84950 1.91e-06 1.07350 2.01e-06 1.07350 2.01e-06 0.82250
++ 2.11e-06 0.82250 2.11e-06 1.04650 2.21e-06 1.04650 2.21e-06 0.81750
++ 2.31e-06 0.81750 2.31e-06 1.04150 2.41e-06 1.04150 2.41e-06 0.79050
++ 2.51e-06 0.79050 2.51e-06 1.01450 2.61e-06 1.01450 2.61e-06 0.78550
++ 2.71e-06 0.78550 2.71e-06 1.00950 2.81e-06 1.00950 2.81e-06 0.75850
++ 2.91e-06 0.75850 2.91e-06 0.98250 3.01e-06 0.98250 3.01e-06 0.75350
++ 3.11e-06 0.75350 3.11e-06 0.97750 3.21e-06 0.97750 3.21e-06 0.72650
++ 3.31e-06 0.72650 3.31e-06 0.95050 3.41e-06 0.95050 3.41e-06 0.72150
++ 3.51e-06 0.72150 3.51e-06 0.94550 3.61e-06 0.94550 3.61e-06 0.69450
++ 3.71e-06 0.69450 3.71e-06 0.91850 3.81e-06 0.91850 3.81e-06 0.68950
++ 3.91e-06 0.68950 3.911e-06 0.91350 4.01e-06 0.91350 4.01e-06 0.64650)
 rinp inp_source inp 50
 rinn inn_source inn 50
 
@@ -104,10 +74,41 @@ xs2 r1p r1n r2p r2n refp refn cm cmi ibias2 ck1 q1 q2 q3 q4 q5 q6 q7 m1 m2 m3 m4
 xloadp r2p 0 sky130_fd_pr__cap_mim_m3_1 W=8.5 L=8.5 MF=1 m=1
 xloadn r2n 0 sky130_fd_pr__cap_mim_m3_1 W=8.5 L=8.5 MF=1 m=1
 
+* correction logic registers: FLASH1 on the falling edge, FLASH2 on the rising edge
+xreg_p1 clk p1 vdd 0 0 vdd vdd q_p1 sky130_fd_sc_hd__dfrtn_1
+xreg_p2 clk p2 vdd 0 0 vdd vdd q_p2 sky130_fd_sc_hd__dfrtn_1
+xreg_p3 clk p3 vdd 0 0 vdd vdd q_p3 sky130_fd_sc_hd__dfrtn_1
+xreg_p4 clk p4 vdd 0 0 vdd vdd q_p4 sky130_fd_sc_hd__dfrtn_1
+xreg_p5 clk p5 vdd 0 0 vdd vdd q_p5 sky130_fd_sc_hd__dfrtn_1
+xreg_p6 clk p6 vdd 0 0 vdd vdd q_p6 sky130_fd_sc_hd__dfrtn_1
+xreg_p7 clk p7 vdd 0 0 vdd vdd q_p7 sky130_fd_sc_hd__dfrtn_1
+xreg_n1 clk n1 vdd 0 0 vdd vdd q_n1 sky130_fd_sc_hd__dfrtn_1
+xreg_n2 clk n2 vdd 0 0 vdd vdd q_n2 sky130_fd_sc_hd__dfrtn_1
+xreg_n3 clk n3 vdd 0 0 vdd vdd q_n3 sky130_fd_sc_hd__dfrtn_1
+xreg_n4 clk n4 vdd 0 0 vdd vdd q_n4 sky130_fd_sc_hd__dfrtn_1
+xreg_n5 clk n5 vdd 0 0 vdd vdd q_n5 sky130_fd_sc_hd__dfrtn_1
+xreg_n6 clk n6 vdd 0 0 vdd vdd q_n6 sky130_fd_sc_hd__dfrtn_1
+xreg_n7 clk n7 vdd 0 0 vdd vdd q_n7 sky130_fd_sc_hd__dfrtn_1
+xreg_q1 clk q1 vdd 0 0 vdd vdd q_q1 sky130_fd_sc_hd__dfrtp_1
+xreg_q2 clk q2 vdd 0 0 vdd vdd q_q2 sky130_fd_sc_hd__dfrtp_1
+xreg_q3 clk q3 vdd 0 0 vdd vdd q_q3 sky130_fd_sc_hd__dfrtp_1
+xreg_q4 clk q4 vdd 0 0 vdd vdd q_q4 sky130_fd_sc_hd__dfrtp_1
+xreg_q5 clk q5 vdd 0 0 vdd vdd q_q5 sky130_fd_sc_hd__dfrtp_1
+xreg_q6 clk q6 vdd 0 0 vdd vdd q_q6 sky130_fd_sc_hd__dfrtp_1
+xreg_q7 clk q7 vdd 0 0 vdd vdd q_q7 sky130_fd_sc_hd__dfrtp_1
+xreg_m1 clk m1 vdd 0 0 vdd vdd q_m1 sky130_fd_sc_hd__dfrtp_1
+xreg_m2 clk m2 vdd 0 0 vdd vdd q_m2 sky130_fd_sc_hd__dfrtp_1
+xreg_m3 clk m3 vdd 0 0 vdd vdd q_m3 sky130_fd_sc_hd__dfrtp_1
+xreg_m4 clk m4 vdd 0 0 vdd vdd q_m4 sky130_fd_sc_hd__dfrtp_1
+xreg_m5 clk m5 vdd 0 0 vdd vdd q_m5 sky130_fd_sc_hd__dfrtp_1
+xreg_m6 clk m6 vdd 0 0 vdd vdd q_m6 sky130_fd_sc_hd__dfrtp_1
+xreg_m7 clk m7 vdd 0 0 vdd vdd q_m7 sky130_fd_sc_hd__dfrtp_1
+
 .options reltol=1e-3 klu
-.tran 0.5n 7.205e-06 uic
+.tran 4n 4.205e-06 uic
 .save v(clk) v(inp) v(inn) v(r1p) v(r1n) v(refp) v(refn) v(p1) v(p2) v(p3) v(p4) v(p5) v(p6) v(p7) v(n1) v(n2) v(n3) v(n4) v(n5) v(n6) v(n7)
 .control
+set num_threads=1
 run
 write residue.raw
 .endc

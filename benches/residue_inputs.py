@@ -3,12 +3,16 @@
 
 from pathlib import Path
 
+from stimulus import registers
+
 PERIOD = 100e-9
 FIRST_EDGE = 0.3e-6
 WARM_CYCLES = 8
 VR = 0.512
 INSIDE = 0.005
 EXTREME = 0.5
+OPTIONS = ".options reltol=1e-3 klu"
+STEP = "4n"
 
 
 def test_inputs():
@@ -20,11 +24,21 @@ def test_inputs():
     return inputs
 
 
+def test_order():
+    """Negative inputs from the bottom up between positive ones from the middle up.
+
+    Every input then follows one from the other end of the range, about 0.45 to 0.53 V away.
+    """
+    negative = sorted(level for level in test_inputs() if level < 0)
+    positive = sorted(level for level in test_inputs() if level > 0)
+    if len(negative) != len(positive):
+        raise ValueError("the test inputs are not symmetric about zero")
+    return [level for pair in zip(negative, positive) for level in pair]
+
+
 def sequence():
-    levels = [0.0] * WARM_CYCLES
-    for level in test_inputs():
-        levels += [-EXTREME if level > 0 else EXTREME, level]
-    return levels
+    order = test_order()
+    return [-EXTREME if order[0] > 0 else EXTREME] * WARM_CYCLES + order
 
 
 def wrapped(items):
@@ -46,8 +60,10 @@ def deck():
         minus.append(f"{start:.4g} {0.9 - previous / 2:.5f} {start + 0.5e-9:.4g} {0.9 - level / 2:.5f}")
         previous = level
     stop = FIRST_EDGE + (len(levels) + 1) * PERIOD + 5e-9
-    bits = " ".join(f"v({side}{index})" for side in "pn" for index in range(1, 8))
-    return f"""mdac1 residue at the end of the amplify phase, every sub-range after the opposite extreme
+    first = [f"{side}{index}" for side in "pn" for index in range(1, 8)]
+    second = [f"{side}{index}" for side in "qm" for index in range(1, 8)]
+    bits = " ".join(f"v({name})" for name in first)
+    return f"""mdac1 residue at the end of the amplify phase, every sub-range after the opposite end of the range
 .include ../spice/stage.spice
 .include ../spice/subadc.spice
 
@@ -71,7 +87,7 @@ rclock clock_source clk 50
 xclk clk ph1 ph1b ph1e ph1eb ph2 ph2b ph2e ph2eb ck1 ck2 vdd 0 clockgen
 
 * written by benches/residue_inputs.py: two inputs {INSIDE * 1e3:g} mV inside the edges of every
-* sub-range, each after an input of the opposite extreme, changed 10 ns into PH1
+* sub-range, each after one from the opposite end of the range, changed 10 ns into PH1
 vinp inp_source 0 pwl({wrapped(plus)})
 vinn inn_source 0 pwl({wrapped(minus)})
 rinp inp_source inp 50
@@ -87,10 +103,15 @@ xs2 r1p r1n r2p r2n refp refn cm cmi ibias2 ck1 q1 q2 q3 q4 q5 q6 q7 m1 m2 m3 m4
 xloadp r2p 0 sky130_fd_pr__cap_mim_m3_1 W=8.5 L=8.5 MF=1 m=1
 xloadn r2n 0 sky130_fd_pr__cap_mim_m3_1 W=8.5 L=8.5 MF=1 m=1
 
-.options reltol=1e-3 klu
-.tran 0.5n {stop:.4g} uic
+* correction logic registers: FLASH1 on the falling edge, FLASH2 on the rising edge
+{registers(first, "falling")}
+{registers(second, "rising")}
+
+{OPTIONS}
+.tran {STEP} {stop:.4g} uic
 .save v(clk) v(inp) v(inn) v(r1p) v(r1n) v(refp) v(refn) {bits}
 .control
+set num_threads=1
 run
 write residue.raw
 .endc

@@ -39,7 +39,7 @@ def main():
     # the ideal residue takes the reference that reaches the MDAC, which the ladders load through the source resistance
     reference = waves["v(refp)"] - waves["v(refn)"]
     inputs, outputs, stage_codes, references = [], [], [], []
-    for cycle in range(WARM_CYCLES + 1, len(levels), 2):
+    for cycle in range(WARM_CYCLES, len(levels)):
         sampled = rising[cycle + 1]
         read = falling[falling > sampled][0] - BEFORE_FALL
         vin = np.interp(sampled, time, waves["v(inp)"]) - np.interp(sampled, time, waves["v(inn)"])

@@ -13,7 +13,7 @@ from pathlib import Path
 
 import numpy as np
 
-from stimulus import PERIOD, ROOT, simulate, sine, sources
+from stimulus import PERIOD, REGISTERS, ROOT, kit_cells, registers, simulate, sine, sources
 
 from adc import codes, netlist, spectrum, stress  # noqa: E402
 
@@ -25,12 +25,15 @@ CYCLES = 63
 STRESS_CYCLES = 8
 STRESS_SAVED = 6
 AMPLITUDE = 0.256
+OPTIONS = ".options reltol=1e-3 klu"
+STEP = "0.5n"
 
 
 def circuit(environment):
     vdd = float(environment["SIGNOFF_VDD"])
     frequency = CYCLES / SAMPLES / PERIOD
-    bits = " ".join(f"{side}{index}" for side in "pn" for index in range(1, 8))
+    names = [f"{side}{index}" for side in "pn" for index in range(1, 8)]
+    bits = " ".join(names)
     return f"""* sha_sfdr at {environment['SIGNOFF_CORNER']}
 .include {environment['SIGNOFF_HEADER']}
 .include {environment['SIGNOFF_NETLIST']}
@@ -48,7 +51,11 @@ xs1 shp shn r1p r1n refp refn cm cmi ibias2 ck2 {bits}
 xloadp r1p 0 sky130_fd_pr__cap_mim_m3_1 W=20.5 L=20.5 MF=1 m=1
 xloadn r1n 0 sky130_fd_pr__cap_mim_m3_1 W=20.5 L=20.5 MF=1 m=1
 
-.options reltol=1e-3 klu
+* FLASH1 drives the correction logic registers, clocked on the falling edge
+{kit_cells(REGISTERS.values())}
+{registers(names, "falling")}
+
+{OPTIONS}
 """
 
 
@@ -60,9 +67,10 @@ def main():
 
     # spectrum
     stop = FIRST_EDGE + (START_CYCLES + SAMPLES + 1) * PERIOD
-    waves = simulate(folder, "spectrum", base + f""".tran 0.5n {stop:.6g} uic
+    waves = simulate(folder, "spectrum", base + f""".tran {STEP} {stop:.6g} uic
 .save v(clk) v(shp) v(shn)
 .control
+set num_threads=1
 run
 write spectrum.raw
 .endc
@@ -79,9 +87,10 @@ write spectrum.raw
     # device stress on every node
     stop = FIRST_EDGE + STRESS_CYCLES * PERIOD
     start = stop - STRESS_SAVED * PERIOD
-    stressed = simulate(folder, "stress", base + f""".tran 0.5n {stop:.6g} {start:.6g} uic
+    stressed = simulate(folder, "stress", base + f""".tran {STEP} {stop:.6g} {start:.6g} uic
 .save all
 .control
+set num_threads=1
 run
 write stress.raw
 .endc

@@ -1,5 +1,6 @@
 """Bench sources shared by the command benches, and one ngspice run."""
 
+import os
 import re
 import subprocess
 import sys
@@ -15,6 +16,11 @@ VCM, VREFP, VREFN, VCMI = 0.9, 1.156, 0.644, 0.6
 IBIAS = 40e-6
 SOURCE_RESISTANCE = {"clock": 50, "input": 25, "reference": 5}
 FAILURE = re.compile(r"(?im)^\s*(error|fatal)\b|timestep too small|simulation\(s\) aborted")
+KIT_CELLS = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
+# as for the decks that signoff runs: without a compatibility mode ngspice spends about three
+# minutes reading the kit's device subcircuits of the converter
+SPICEINIT = "set num_threads=1\nset ng_nomodcheck\nset norefvalue\nset ngbehavior=hsa\n"
+REGISTERS = {"rising": "sky130_fd_sc_hd__dfrtp_1", "falling": "sky130_fd_sc_hd__dfrtn_1"}
 
 
 def sources(vdd, ramp, first_edge, biases):
@@ -54,9 +60,29 @@ rinn inn_source inn {resistance}
 """
 
 
+def kit_cells(names, library=KIT_CELLS):
+    """The kit's SPICE of the named standard cells, for cells that no listed cell places."""
+    lines = Path(library).read_text().splitlines()
+    found = []
+    for name in names:
+        start = next((index for index, line in enumerate(lines) if line.split()[:2] == [".subckt", name]), None)
+        if start is None:
+            raise ValueError(f"{library} has no cell {name}")
+        end = next(index for index in range(start, len(lines)) if lines[index].split()[:1] == [".ends"])
+        found += lines[start:end + 1]
+    return "\n".join(found)
+
+
+def registers(bits, edge, clock="clk"):
+    """The DCL registers that the flash bits drive, clocked by CLK on one edge, reset released."""
+    cell = REGISTERS[edge]
+    return "\n".join(f"xreg_{bit} {clock} {bit} vdd 0 0 vdd vdd q_{bit} {cell}" for bit in bits)
+
+
 def simulate(folder, name, text):
     """Run one deck in folder and read its raw file, exiting on any ngspice failure."""
     folder = Path(folder)
+    (folder / ".spiceinit").write_text(SPICEINIT)
     (folder / f"{name}.sp").write_text(text)
     with open(folder / f"{name}.log", "w") as log:
         done = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, stdout=log, stderr=subprocess.STDOUT)

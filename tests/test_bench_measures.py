@@ -94,3 +94,48 @@ def test_window_mean_averages_a_ringing_reference():
     assert window_mean(time, ringing, 9e-9, 5e-9) == pytest.approx(0.511, abs=5e-5)
     ramp = time * 1e6
     assert window_mean(time, ramp, 8e-9, 4e-9) == pytest.approx(6e-3, rel=1e-6)
+
+
+def test_residue_inputs_each_follow_one_from_the_other_end_of_the_range():
+    import residue_inputs
+    order = residue_inputs.test_order()
+    assert sorted(order) == sorted(residue_inputs.test_inputs())
+    assert len(order) == 30
+    levels = residue_inputs.sequence()
+    tested = levels[residue_inputs.WARM_CYCLES - 1:]
+    for before, level in zip(tested[:-1], tested[1:]):
+        assert before * level < 0
+        assert abs(level - before) >= 0.44
+
+
+def test_residue_inputs_fail_when_not_symmetric(monkeypatch):
+    import residue_inputs
+    monkeypatch.setattr(residue_inputs, "test_inputs", lambda: [-0.3, 0.1, 0.2])
+    with pytest.raises(ValueError):
+        residue_inputs.test_order()
+
+
+def test_registers_take_the_flip_flop_of_their_edge():
+    import stimulus
+    falling = stimulus.registers(["s1p1", "b15"], "falling").splitlines()
+    rising = stimulus.registers(["s2n7"], "rising").splitlines()
+    assert falling == ["xreg_s1p1 clk s1p1 vdd 0 0 vdd vdd q_s1p1 sky130_fd_sc_hd__dfrtn_1",
+                       "xreg_b15 clk b15 vdd 0 0 vdd vdd q_b15 sky130_fd_sc_hd__dfrtn_1"]
+    assert rising == ["xreg_s2n7 clk s2n7 vdd 0 0 vdd vdd q_s2n7 sky130_fd_sc_hd__dfrtp_1"]
+    with pytest.raises(KeyError):
+        stimulus.registers(["b1"], "both")
+
+
+def test_kit_cells_copies_only_the_named_cells(tmp_path):
+    import stimulus
+    library = tmp_path / "cells.spice"
+    library.write_text(".subckt one A Y\nX0 Y A 0 0 n w=1\n.ends\n\n.subckt two A Y\nX0 Y A 0 0 p w=2\n.ends\n")
+    assert stimulus.kit_cells(["two"], library) == ".subckt two A Y\nX0 Y A 0 0 p w=2\n.ends"
+    with pytest.raises(ValueError):
+        stimulus.kit_cells(["three"], library)
+
+
+def test_loops_figures_read_every_printed_figure_and_nothing_else():
+    import loops
+    output = "gain_mdac1_db = 82.9\nnote: pm = none\npm_cmref_deg = -1.5e+01\nswing_v=0.61\nerror_mv = 1 mV\n"
+    assert loops.figures(output) == {"gain_mdac1_db": 82.9, "pm_cmref_deg": -15.0, "swing_v": 0.61}

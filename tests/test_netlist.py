@@ -1,6 +1,6 @@
 import pytest
 
-from adc.netlist import mos_devices, parse_netlist
+from adc.netlist import mos_devices, open_gate, parse_netlist
 
 CELL = """.subckt inv a y vdd vss
 xm1 y a vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=1
@@ -22,3 +22,41 @@ def test_different_copy_of_a_cell_fails_in_either_order():
         parse_netlist(CELL, other)
     with pytest.raises(ValueError):
         parse_netlist(other, CELL)
+
+
+AMPLIFIER = """.subckt amp inp out vdd vss
+xm1 mid inp vss vss sky130_fd_pr__nfet_01v8 l=1 w=2
+xm2 out mid vss vss sky130_fd_pr__nfet_01v8 l=1 w=4
+xm3 mid out vdd vdd sky130_fd_pr__pfet_01v8
++ l=1 w=8
+.ends
+"""
+
+
+def test_open_gate_moves_only_that_gate_to_a_new_port():
+    copy = open_gate(AMPLIFIER, "amp", "xm2", "amp_open")
+    netlist = parse_netlist(copy, "x1 a b vdd 0 driver gate amp_open\n")
+    assert netlist.subcircuits["amp_open"].ports == ["inp", "out", "vdd", "vss", "mid", "mid_opened"]
+    devices = mos_devices(netlist)
+    assert {device.name: device.terminals["g"] for device in devices} == {"x1.xm1": "a", "x1.xm2": "gate", "x1.xm3": "b"}
+    assert {device.name: device.terminals["d"] for device in devices} == {"x1.xm1": "driver", "x1.xm2": "b",
+                                                                          "x1.xm3": "driver"}
+
+
+def test_open_gate_keeps_the_original_cell_whole():
+    copy = open_gate(AMPLIFIER, "amp", "xm2", "amp_open")
+    assert ".subckt amp " not in copy
+    assert "l=1 w=8" in copy
+
+
+@pytest.mark.parametrize("cell, device", [("nothere", "xm2"), ("amp", "xm9")])
+def test_open_gate_fails_on_a_missing_cell_or_device(cell, device):
+    with pytest.raises(ValueError):
+        open_gate(AMPLIFIER, cell, device, "copy")
+
+
+def test_open_gate_fails_where_the_gate_is_a_port_or_the_cell_is_cut_short():
+    with pytest.raises(ValueError):
+        open_gate(AMPLIFIER, "amp", "xm1", "copy")
+    with pytest.raises(ValueError):
+        open_gate(AMPLIFIER.replace(".ends", ""), "amp", "xm2", "copy")
