@@ -14,7 +14,7 @@ from pathlib import Path
 
 import numpy as np
 
-from stimulus import PERIOD, REGISTERS, ROOT, VCM, VCMI, VREFN, VREFP, kit_cells, registers, simulate, sine, sources
+from stimulus import PERIOD, REGISTER, REGISTER_CLOCK, ROOT, VCM, VCMI, VREFN, VREFP, kit_cells, registers, simulate, sine, sources
 
 from adc import codes, liberty, spectrum  # noqa: E402
 
@@ -53,7 +53,7 @@ def deck(environment):
 xadc inp inn clk refp refn cm cmi ibias1 ibias2 ibias3 {ports} vdd 0 adc
 
 * correction logic registers: FLASH1 and FLASH3 on the falling edge, FLASH2 on the rising edge
-{kit_cells(REGISTERS.values())}
+{kit_cells([REGISTER, REGISTER_CLOCK])}
 {registers(STAGE_BITS[:14] + FLASH_BITS, "falling")}
 {registers(STAGE_BITS[14:], "rising")}
 

@@ -55,9 +55,11 @@ def deck():
     levels = sequence()
     plus, minus, previous = ["0 0.9"], ["0 0.9"], 0.0
     for cycle, level in enumerate(levels):
+        if level == previous:
+            continue
         start = FIRST_EDGE + cycle * PERIOD + 10e-9
-        plus.append(f"{start:.4g} {0.9 + previous / 2:.5f} {start + 0.5e-9:.4g} {0.9 + level / 2:.5f}")
-        minus.append(f"{start:.4g} {0.9 - previous / 2:.5f} {start + 0.5e-9:.4g} {0.9 - level / 2:.5f}")
+        plus.append(f"{start:.7g} {0.9 + previous / 2:.5f} {start + 0.5e-9:.7g} {0.9 + level / 2:.5f}")
+        minus.append(f"{start:.7g} {0.9 - previous / 2:.5f} {start + 0.5e-9:.7g} {0.9 - level / 2:.5f}")
         previous = level
     stop = FIRST_EDGE + (len(levels) + 1) * PERIOD + 5e-9
     first = [f"{side}{index}" for side in "pn" for index in range(1, 8)]

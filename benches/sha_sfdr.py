@@ -13,7 +13,7 @@ from pathlib import Path
 
 import numpy as np
 
-from stimulus import PERIOD, REGISTERS, ROOT, kit_cells, registers, simulate, sine, sources
+from stimulus import PERIOD, REGISTER, REGISTER_CLOCK, ROOT, kit_cells, registers, simulate, sine, sources
 
 from adc import codes, netlist, spectrum, stress  # noqa: E402
 
@@ -26,7 +26,8 @@ STRESS_CYCLES = 8
 STRESS_SAVED = 6
 AMPLITUDE = 0.256
 OPTIONS = ".options reltol=1e-3 klu"
-STEP = "0.5n"
+STEP = "4n"
+STRESS_STEP = "0.5n"
 
 
 def circuit(environment):
@@ -52,11 +53,16 @@ xloadp r1p 0 sky130_fd_pr__cap_mim_m3_1 W=20.5 L=20.5 MF=1 m=1
 xloadn r1n 0 sky130_fd_pr__cap_mim_m3_1 W=20.5 L=20.5 MF=1 m=1
 
 * FLASH1 drives the correction logic registers, clocked on the falling edge
-{kit_cells(REGISTERS.values())}
+{kit_cells([REGISTER, REGISTER_CLOCK])}
 {registers(names, "falling")}
 
 {OPTIONS}
 """
+
+
+def cpu_minutes():
+    used = os.times()
+    return (used.children_user + used.children_system) / 60
 
 
 def main():
@@ -87,7 +93,7 @@ write spectrum.raw
     # device stress on every node
     stop = FIRST_EDGE + STRESS_CYCLES * PERIOD
     start = stop - STRESS_SAVED * PERIOD
-    stressed = simulate(folder, "stress", base + f""".tran {STEP} {stop:.6g} {start:.6g} uic
+    stressed = simulate(folder, "stress", base + f""".tran {STRESS_STEP} {stop:.6g} {start:.6g} uic
 .save all
 .control
 set num_threads=1
@@ -119,6 +125,7 @@ write stress.raw
     if report.worst_thick is not None:
         print(f"thick_vmax_v = {report.worst_thick.vmax:.4f}")
     print(f"devices_checked = {len(report.devices)}")
+    print(f"cpu_minutes = {cpu_minutes():.2f}")
 
 
 if __name__ == "__main__":

@@ -20,7 +20,8 @@ KIT_CELLS = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.ref/sky
 # as for the decks that signoff runs: without a compatibility mode ngspice spends about three
 # minutes reading the kit's device subcircuits of the converter
 SPICEINIT = "set num_threads=1\nset ng_nomodcheck\nset norefvalue\nset ngbehavior=hsa\n"
-REGISTERS = {"rising": "sky130_fd_sc_hd__dfrtp_1", "falling": "sky130_fd_sc_hd__dfrtn_1"}
+REGISTER = "sky130_fd_sc_hd__dfxtp_1"
+REGISTER_CLOCK = "sky130_fd_sc_hd__clkinv_1"
 
 
 def sources(vdd, ramp, first_edge, biases):
@@ -74,9 +75,18 @@ def kit_cells(names, library=KIT_CELLS):
 
 
 def registers(bits, edge, clock="clk"):
-    """The DCL registers that the flash bits drive, clocked by CLK on one edge, reset released."""
-    cell = REGISTERS[edge]
-    return "\n".join(f"xreg_{bit} {clock} {bit} vdd 0 0 vdd vdd q_{bit} {cell}" for bit in bits)
+    """The correction logic registers that the flash bits drive, clocked on one edge of CLK.
+
+    The registers of the falling edge share one inverted clock, as in the logic's own clock tree.
+    """
+    if edge not in ("rising", "falling"):
+        raise ValueError(f"edge must be rising or falling, not {edge!r}")
+    lines = []
+    if edge == "falling":
+        lines.append(f"xreg_{clock}_inverted {clock} 0 0 vdd vdd {clock}_inverted {REGISTER_CLOCK}")
+        clock = f"{clock}_inverted"
+    lines += [f"xreg_{bit} {clock} {bit} 0 0 vdd vdd q_{bit} {REGISTER}" for bit in bits]
+    return "\n".join(lines)
 
 
 def simulate(folder, name, text):

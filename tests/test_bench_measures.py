@@ -119,10 +119,11 @@ def test_registers_take_the_flip_flop_of_their_edge():
     import stimulus
     falling = stimulus.registers(["s1p1", "b15"], "falling").splitlines()
     rising = stimulus.registers(["s2n7"], "rising").splitlines()
-    assert falling == ["xreg_s1p1 clk s1p1 vdd 0 0 vdd vdd q_s1p1 sky130_fd_sc_hd__dfrtn_1",
-                       "xreg_b15 clk b15 vdd 0 0 vdd vdd q_b15 sky130_fd_sc_hd__dfrtn_1"]
-    assert rising == ["xreg_s2n7 clk s2n7 vdd 0 0 vdd vdd q_s2n7 sky130_fd_sc_hd__dfrtp_1"]
-    with pytest.raises(KeyError):
+    assert falling == ["xreg_clk_inverted clk 0 0 vdd vdd clk_inverted sky130_fd_sc_hd__clkinv_1",
+                       "xreg_s1p1 clk_inverted s1p1 0 0 vdd vdd q_s1p1 sky130_fd_sc_hd__dfxtp_1",
+                       "xreg_b15 clk_inverted b15 0 0 vdd vdd q_b15 sky130_fd_sc_hd__dfxtp_1"]
+    assert rising == ["xreg_s2n7 clk s2n7 0 0 vdd vdd q_s2n7 sky130_fd_sc_hd__dfxtp_1"]
+    with pytest.raises(ValueError):
         stimulus.registers(["b1"], "both")
 
 
