@@ -103,7 +103,7 @@ let worst_cycles = 0
 foreach direction 1 -1
   alterparam dir = $direction
   reset
-  tran 20p 3000n 0 0.1n
+  tran 20p 3000n 0 0.5n
 
 * start-up, end of each active phase after the ramp
   let k = 1

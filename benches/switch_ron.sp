@@ -31,7 +31,7 @@ xs9 ph1_source ph1b_source vdd vcmi switch_slice level=1.156
 
 .control
 set num_threads=1
-tran 20p 200n
+tran 100p 200n
 
 let ron_max = 0
 let ron_min = 1e9
