@@ -38,7 +38,7 @@ while step < 12
   alterparam first = $&mid
   alterparam second = $&mid
   reset
-  tran 20p 3.8n
+  tran 50p 3.8n
   let last = length(time) - 1
   if v(outp)[last] > v(outn)[last]
     let high = mid
