@@ -88,7 +88,7 @@ T {PH1 falls about 1 ns after PH1E} 210 1810 0 0 0.2 0.2 {}
 C {sky130_stdcells/clkinv_2.sym} 660 1820 0 0 {name=Xl1a VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__}
 C {lab_pin.sym} 620 1820 0 0 {name=l_Xl1a_A lab=d1}
 C {lab_pin.sym} 700 1820 0 1 {name=l_Xl1a_Y lab=l1n}
-C {sky130_stdcells/clkinv_4.sym} 1220 1820 0 0 {name=Xl1b VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__}
+C {sky130_stdcells/clkinv_8.sym} 1220 1820 0 0 {name=Xl1b VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__}
 C {lab_pin.sym} 1180 1820 0 0 {name=l_Xl1b_A lab=l1n}
 C {lab_pin.sym} 1260 1820 0 1 {name=l_Xl1b_Y lab=PH1}
 T {NMOS gates of the bootstraps, MDAC2 sampling, flip and CMFB switches, about 0.2 pF} 1330 1810 0 0 0.2 0.2 {}
@@ -128,7 +128,7 @@ T {PH2 falls about 1 ns after PH2E} 210 3170 0 0 0.2 0.2 {}
 C {sky130_stdcells/clkinv_2.sym} 660 3180 0 0 {name=Xl2a VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__}
 C {lab_pin.sym} 620 3180 0 0 {name=l_Xl2a_A lab=d2}
 C {lab_pin.sym} 700 3180 0 1 {name=l_Xl2a_Y lab=l2n}
-C {sky130_stdcells/clkinv_4.sym} 1220 3180 0 0 {name=Xl2b VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__}
+C {sky130_stdcells/clkinv_8.sym} 1220 3180 0 0 {name=Xl2b VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__}
 C {lab_pin.sym} 1180 3180 0 0 {name=l_Xl2b_A lab=l2n}
 C {lab_pin.sym} 1260 3180 0 1 {name=l_Xl2b_Y lab=PH2}
 T {NMOS gates of the SHA flip, MDAC1 sampling and MDAC2 amplify switches, about 0.25 pF} 1330 3170 0 0 0.2 0.2 {}
@@ -147,18 +147,18 @@ C {sky130_stdcells/clkdlybuf4s15_1.sym} 100 3860 0 0 {name=Xk1a VGND=VSS VNB=VSS
 C {lab_pin.sym} 60 3860 0 0 {name=l_Xk1a_A lab=PH1EB}
 C {lab_pin.sym} 140 3860 0 1 {name=l_Xk1a_X lab=k1}
 T {FLASH2 fires after the MDAC2 top plates open} 210 3850 0 0 0.2 0.2 {}
-C {sky130_stdcells/clkbuf_4.sym} 660 3860 0 0 {name=Xk1b VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__}
+C {sky130_stdcells/clkbuf_8.sym} 660 3860 0 0 {name=Xk1b VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__}
 C {lab_pin.sym} 620 3860 0 0 {name=l_Xk1b_A lab=k1}
 C {lab_pin.sym} 700 3860 0 1 {name=l_Xk1b_X lab=CK1}
-T {14 comparators, about 0.15 pF} 770 3850 0 0 0.2 0.2 {}
+T {14 comparators, about 0.15 pF, edge under 0.5 ns at ss_cold} 770 3850 0 0 0.2 0.2 {}
 C {sky130_stdcells/clkdlybuf4s15_1.sym} 1220 3860 0 0 {name=Xk2a VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__}
 C {lab_pin.sym} 1180 3860 0 0 {name=l_Xk2a_A lab=PH2EB}
 C {lab_pin.sym} 1260 3860 0 1 {name=l_Xk2a_X lab=k2}
 T {FLASH1 and FLASH3 fire after the MDAC1 top plates open} 1330 3850 0 0 0.2 0.2 {}
-C {sky130_stdcells/clkbuf_8.sym} 1780 3860 0 0 {name=Xk2b VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__}
+C {sky130_stdcells/clkbuf_16.sym} 1780 3860 0 0 {name=Xk2b VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__}
 C {lab_pin.sym} 1740 3860 0 0 {name=l_Xk2b_A lab=k2}
 C {lab_pin.sym} 1820 3860 0 1 {name=l_Xk2b_X lab=CK2}
-T {29 comparators, about 0.3 pF} 1890 3850 0 0 0.2 0.2 {}
+T {29 comparators, about 0.3 pF, edge under 0.5 ns at ss_cold} 1890 3850 0 0 0.2 0.2 {}
 T {wire loads} 0 4160 0 0 0.4 0.4 {}
 C {capa.sym} 100 4240 0 0 {name=Cwire_ph1 value=60f m=1}
 C {lab_pin.sym} 100 4210 0 0 {name=l_Cwire_ph1_p lab=PH1}
