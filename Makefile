@@ -42,9 +42,10 @@ pending:
 # shortest bench of each block at the crossings of the specification's ranges, outside CI
 CROSSINGS := ss_hot_low,ff_hot_low,ss_passives_low,ff_passives_high
 CROSSING_BENCHES := switch_ron loops comparator_offset subadc_thresholds mdac1_residue sha_sfdr converter
+CROSSING_JOBS ?= 2
 
 crossings: setup netlists
-	signoff sim benches/crossings.toml $(CROSSING_BENCHES) --corner $(CROSSINGS) -j 2 --out build/crossings \
+	signoff sim benches/crossings.toml $(CROSSING_BENCHES) --corner $(CROSSINGS) -j $(CROSSING_JOBS) --out build/crossings \
 		> build/crossings.log 2>&1; status=$$?; cat build/crossings.log; \
 		$(PYTHON) benches/crossings_report.py build/crossings $(CROSSINGS) "$(CROSSING_BENCHES)" > runs/crossings.tmp \
 		&& mv runs/crossings.tmp runs/crossings.md && exit $$status

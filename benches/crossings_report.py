@@ -45,6 +45,9 @@ def main():
     verdicts = (Path(folder) / "spec/table.md").read_text().strip()
     commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], capture_output=True, text=True).stdout.strip()
     listed = "\n".join(f"| `{bench}` | {BLOCKS.get(bench, '')} |" for bench in benches)
+    skipped = [bench for bench in BLOCKS if bench not in benches]
+    if skipped:
+        listed += "\n\nNot run in this pass: " + ", ".join(f"`{bench}` ({BLOCKS[bench]})" for bench in skipped) + "."
     print(f"""# Crossings
 
 The shortest bench of each block was run once at each crossing of the specification's ranges, outside CI,

@@ -140,3 +140,23 @@ def test_loops_figures_read_every_printed_figure_and_nothing_else():
     import loops
     output = "gain_mdac1_db = 82.9\nnote: pm = none\npm_cmref_deg = -1.5e+01\nswing_v=0.61\nerror_mv = 1 mV\n"
     assert loops.figures(output) == {"gain_mdac1_db": 82.9, "pm_cmref_deg": -15.0, "swing_v": 0.61}
+
+
+def test_crossings_table_puts_each_row_under_its_crossing():
+    import crossings_report
+    rows = [{"row": "ota_swing", "where": "ff_hot_low", "value": "0.66", "unit": "V"},
+            {"row": "ota_swing", "where": "ss_hot_low", "value": "0.55", "unit": "V"},
+            {"row": "comparator_offset", "where": "ss_hot_low", "value": "", "unit": "mV"}]
+    lines = crossings_report.table(rows, ["ss_hot_low", "ff_hot_low"]).splitlines()
+    assert lines[2] == "| ota_swing | V | 0.55 | 0.66 |"
+    assert lines[3] == "| comparator_offset | mV | no value | not run |"
+
+
+def test_crossings_report_fails_without_figures(tmp_path):
+    import crossings_report
+    with pytest.raises(SystemExit):
+        crossings_report.read_values(tmp_path)
+    (tmp_path / "spec").mkdir()
+    (tmp_path / "spec/values.csv").write_text("garbled\n")
+    with pytest.raises(SystemExit):
+        crossings_report.read_values(tmp_path)
