@@ -19,7 +19,7 @@ Every figure is the CPU time of one corner on one thread, in minutes. The conver
 
 | Bench | tt | ss_cold | ff_hot | Budget | Run |
 |---|---|---|---|---|---|
-| `converter` | 42.8 | 49.5 | 38.3 | 20 | tt on commit f153fba, the others on f53bab7 |
+| `converter` | 42.8 | 51.8 | 38.3 | 20 | tt on commit f153fba, ss_cold on 0846777 (49.5 on f53bab7), ff_hot on f53bab7 |
 | `sha_sfdr` | 32.7 | not run | not run | 10 | commit 42fe700 |
 | `mdac1_residue` | 15.7 | 18.6 | 14.2 | 5 | tt on commit f153fba, the others on f53bab7 |
 | `loops` | 1.44 | 1.65 | 1.38 | 3 | commit 9bff8a5 |
@@ -28,7 +28,7 @@ Every figure is the CPU time of one corner on one thread, in minutes. The conver
 | `switch_ron` | 0.11 | | | 3 | commit 9bff8a5, 100 ps step |
 | `comparator_offset` | 2.52 | | | 5 | commit 978fb93, 50 ps step |
 
-The runs on f153fba hold dfrtp_1 and dfrtn_1 registers (28 devices each) on the flash outputs, and the later ones dfxtp_1 (24 devices) with one clkinv_1 for the falling edge. The clock generator held 354 devices in all of these runs. Commit 0846777 brought it to 404 devices, about 1.5% of the converter.
+The runs on f153fba hold dfrtp_1 and dfrtn_1 registers (28 devices each) on the flash outputs, and the later ones dfxtp_1 (24 devices) with one clkinv_1 for the falling edge. The clock generator held 354 devices in these runs except the converter at ss_cold and `sha_sfdr`, which ran on the final 404-device one (commit 0846777 and later).
 
 ## Where the time goes
 

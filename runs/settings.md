@@ -17,11 +17,24 @@ The converter was compared on its first 2 us (supply ramp, 0.1 us idle, 14 cycle
 
 On an earlier cut (1.6 us, the former clock generator, no registers), gear integration at a 2 ns step took 15% more CPU than trapezoidal integration and moved the MDAC1 residue by 2 mV, and reltol 2e-3 moved it by 1.7 mV, so both stay at their defaults.
 
-PENDING_CONVERTER
+The kept 4 ns step was then compared with 2 ns on the final clock generator (commit 0846777) at ff_hot, again on the first 2 us with the registers in place. No comparator bit differed (516 latched bits), and the phase-end values and clock figures agreed:
+
+| Figure | 4 ns | 2 ns | Tenth of margin |
+|---|---|---|---|
+| SHA hold value, largest change | 0.06 mV | reference | |
+| MDAC1 residue, largest change | 0.06 mV | reference | 0.25 mV (mdac1_residue at ff_hot) |
+| MDAC2 residue, largest change | 0.14 mV | reference | |
+| nonoverlap_ns | 1.4248 | 1.4248 | 0.042 |
+| flash1_before_amplify_ns | 1.170 | 1.175 | 0.087 |
+| ck2_after_ph2e_ns | 0.349 | 0.363 | |
+| Newton iterations | 15,884 | 16,279 | |
+| Analysis CPU | 440 s | 387 s | |
+
+The 4 ns step saves few iterations, because nearly all of them fall in the 5 ns after each clock edge, and the CPU times of the two runs differ by less than the spread that the other jobs on the machine cause. The converter, `sha_sfdr` and `mdac1_residue` keep 4 ns with reltol 1e-3 and trapezoidal integration.
 
 ## SHA spectrum
 
-`sha_sfdr` reads the SHA output at the end of each hold phase, so the converter comparison above covers its setting: 4 ns, reltol 1e-3, trapezoidal integration for the 139-cycle spectrum run. Its 8-cycle stress run, which takes the largest voltage on every thin device, keeps the 0.5 ns step, because a peak between time points is lost and the run is short. SFDR_SETTINGS
+`sha_sfdr` reads the SHA output at the end of each hold phase, so the converter comparison above covers its setting: 4 ns, reltol 1e-3, trapezoidal integration for the 139-cycle spectrum run. Its 8-cycle stress run, which takes the largest voltage on every thin device, keeps the 0.5 ns step, because a peak between time points is lost and the run is short. The spectrum at tt read 85.1 dB on commit 42fe700 against 100.5 dB before, in a run that also changed the clock generator and added the registers, so the share of the step in that change is not known: a 2 ns spectrum on the same commit is still to be made.
 
 ## MDAC1 residue
 
@@ -37,7 +50,8 @@ PENDING_CONVERTER
 | `ota_settling` | 0.5 ns largest step | 0.1 ns | settle_error_mv | 0.0385 | 0.0393 | 0.066 | 41 s, 109 s |
 | `subadc_thresholds` | 0.5 ns step | 1 ns step | error_mv | 2.375 | 2.375 | 0.16 | 135 s, 138 s |
 | `comparator_offset` | 50 ps search step | 20 ps | offset_mv, sigma of 40 | 4.592 | 4.592 | 0.34 | 151 s, 177 s |
-PENDING_LOOPS
+
+`loops` runs only `.op` and `.ac` and has no transient setting. At reltol 1e-4 against the default 1e-3 (commit 0846777 with a `.options` line added) every figure it prints agreed to the printed digits (pm_cmref_deg 82.831, swing_v 0.65429, gain_mdac1_db 82.916), so it keeps the default.
 
 The threshold search in `subadc_thresholds` moved single trip points by at most 0.25 mV, its own resolution, and the 1 ns step saved no CPU, so the bench keeps 0.5 ns. The `comparator_offset` decision time at 1 mV overdrive read at most 0.545 ns against 0.535 ns.
 
