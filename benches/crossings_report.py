@@ -29,9 +29,15 @@ def read_values(folder):
 
 
 def table(rows, corners):
-    names = list(dict.fromkeys(row["row"] for row in rows))
-    values = {(row["row"], row["where"]): row["value"] for row in rows}
-    units = {row["row"]: row["unit"] for row in rows}
+    # a sampled row reads "CORNER, sigma of 40 samples" as its place
+    names, values, units = [], {}, {}
+    for row in rows:
+        corner, _, statistic = row["where"].partition(",")
+        name = f"{row['row']} ({statistic.strip()})" if statistic.strip() else row["row"]
+        if name not in names:
+            names.append(name)
+        values[name, corner.strip()] = f"{float(row['value']):.5g}" if row["value"] else ""
+        units[name] = row["unit"]
     lines = ["| Row | Unit | " + " | ".join(corners) + " |", "|---|---|" + "---|" * len(corners)]
     for name in names:
         cells = [values.get((name, corner), "not run") or "no value" for corner in corners]
@@ -51,7 +57,8 @@ def main():
     print(f"""# Crossings
 
 The shortest bench of each block was run once at each crossing of the specification's ranges, outside CI,
-on the schematic, by `make crossings` on commit {commit}:
+on the schematic, by `make crossings` on commit {commit}. This file is written by `benches/crossings_report.py`
+from that run:
 
     signoff sim benches/crossings.toml {' '.join(benches)} --corner {','.join(corners)}
 

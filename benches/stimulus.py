@@ -17,8 +17,8 @@ IBIAS = 40e-6
 SOURCE_RESISTANCE = {"clock": 50, "input": 25, "reference": 5}
 FAILURE = re.compile(r"(?im)^\s*(error|fatal)\b|timestep too small|simulation\(s\) aborted")
 KIT_CELLS = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
-# as for the decks that signoff runs: without a compatibility mode ngspice spends about three
-# minutes reading the kit's device subcircuits of the converter
+# ngspice takes about three minutes to read the converter netlist without a compatibility mode,
+# so each run folder gets the settings that signoff gives its decks
 SPICEINIT = "set num_threads=1\nset ng_nomodcheck\nset norefvalue\nset ngbehavior=hsa\n"
 REGISTER = "sky130_fd_sc_hd__dfxtp_1"
 REGISTER_CLOCK = "sky130_fd_sc_hd__clkinv_1"

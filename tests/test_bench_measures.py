@@ -146,10 +146,12 @@ def test_crossings_table_puts_each_row_under_its_crossing():
     import crossings_report
     rows = [{"row": "ota_swing", "where": "ff_hot_low", "value": "0.66", "unit": "V"},
             {"row": "ota_swing", "where": "ss_hot_low", "value": "0.55", "unit": "V"},
-            {"row": "comparator_offset", "where": "ss_hot_low", "value": "", "unit": "mV"}]
+            {"row": "subadc_threshold_error", "where": "ss_hot_low", "value": "", "unit": "mV"},
+            {"row": "comparator_offset", "where": "ff_hot_low, sigma of 40 samples", "value": "4.8", "unit": "mV"}]
     lines = crossings_report.table(rows, ["ss_hot_low", "ff_hot_low"]).splitlines()
     assert lines[2] == "| ota_swing | V | 0.55 | 0.66 |"
-    assert lines[3] == "| comparator_offset | mV | no value | not run |"
+    assert lines[3] == "| subadc_threshold_error | mV | no value | not run |"
+    assert lines[4] == "| comparator_offset (sigma of 40 samples) | mV | not run | 4.8 |"
 
 
 def test_crossings_report_fails_without_figures(tmp_path):
