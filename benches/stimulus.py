@@ -1,5 +1,6 @@
 """Bench sources shared by the command benches, and one ngspice run."""
 
+import os
 import re
 import subprocess
 import sys
@@ -15,6 +16,12 @@ VCM, VREFP, VREFN, VCMI = 0.9, 1.156, 0.644, 0.6
 IBIAS = 40e-6
 SOURCE_RESISTANCE = {"clock": 50, "input": 25, "reference": 5}
 FAILURE = re.compile(r"(?im)^\s*(error|fatal)\b|timestep too small|simulation\(s\) aborted")
+KIT_CELLS = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
+# ngspice takes about three minutes to read the converter netlist without a compatibility mode,
+# so each run folder gets the settings that signoff gives its decks
+SPICEINIT = "set num_threads=1\nset ng_nomodcheck\nset norefvalue\nset ngbehavior=hsa\n"
+REGISTER = "sky130_fd_sc_hd__dfxtp_1"
+REGISTER_CLOCK = "sky130_fd_sc_hd__clkinv_1"
 
 
 def sources(vdd, ramp, first_edge, biases):
@@ -54,9 +61,38 @@ rinn inn_source inn {resistance}
 """
 
 
+def kit_cells(names, library=KIT_CELLS):
+    """The kit's SPICE of the named standard cells, for cells that no listed cell places."""
+    lines = Path(library).read_text().splitlines()
+    found = []
+    for name in names:
+        start = next((index for index, line in enumerate(lines) if line.split()[:2] == [".subckt", name]), None)
+        if start is None:
+            raise ValueError(f"{library} has no cell {name}")
+        end = next(index for index in range(start, len(lines)) if lines[index].split()[:1] == [".ends"])
+        found += lines[start:end + 1]
+    return "\n".join(found)
+
+
+def registers(bits, edge, clock="clk"):
+    """The correction logic registers that the flash bits drive, clocked on one edge of CLK.
+
+    The registers of the falling edge share one inverted clock, as in the logic's own clock tree.
+    """
+    if edge not in ("rising", "falling"):
+        raise ValueError(f"edge must be rising or falling, not {edge!r}")
+    lines = []
+    if edge == "falling":
+        lines.append(f"xreg_{clock}_inverted {clock} 0 0 vdd vdd {clock}_inverted {REGISTER_CLOCK}")
+        clock = f"{clock}_inverted"
+    lines += [f"xreg_{bit} {clock} {bit} 0 0 vdd vdd q_{bit} {REGISTER}" for bit in bits]
+    return "\n".join(lines)
+
+
 def simulate(folder, name, text):
     """Run one deck in folder and read its raw file, exiting on any ngspice failure."""
     folder = Path(folder)
+    (folder / ".spiceinit").write_text(SPICEINIT)
     (folder / f"{name}.sp").write_text(text)
     with open(folder / f"{name}.log", "w") as log:
         done = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, stdout=log, stderr=subprocess.STDOUT)
