@@ -4,7 +4,7 @@ NETLISTS := $(patsubst %,build/netlist/%.spice,$(CELLS))
 CORNER ?= tt
 export TMPDIR := /tmp
 
-.PHONY: all setup netlists sim test check pending clean
+.PHONY: all setup netlists sim test check pending kit-stress clean
 
 all: netlists
 
@@ -38,6 +38,13 @@ check: netlists
 
 pending:
 	@cat signoff/pending
+
+# stress run with the standard cells from their extracted layout
+kit-stress: setup netlists
+	signoff extract signoff/adc.toml $$(cat build/netlist/*.spice spice/*.spice | grep -o 'sky130_fd_sc_hd__[a-z0-9_]*' | sort -u) \
+		--to build/kitcells --out build/signoff/kitcells
+	signoff sim signoff/adc.toml kit_stress --corner $(CORNER) --out build/signoff/kit_stress | tee build/kit_stress.log
+	@grep -q "kit_vmax_v" build/kit_stress.log || { echo "the kit stress run printed no figure"; exit 1; }
 
 clean:
 	rm -rf build

@@ -186,3 +186,42 @@ def mos_devices(netlist, cell=None, instance=None, nets=None, opaque=()):
     prefix = instance.lower() + "." if instance else ""
     expand(netlist.subcircuits[cell].elements, prefix, dict(zip(ports, outer)), 0)
     return devices
+
+
+def replace_subcircuits(text, replacements):
+    """The netlist text with each named subcircuit swapped for the one given.
+
+    Every replacement must define exactly the subcircuit it stands for, with
+    the same ports in the same order, and the text must define it once.
+    """
+    wanted = {name.lower(): body for name, body in replacements.items()}
+    kept, found, block = [], set(), None
+    for line in text.splitlines(keepends=True):
+        words = line.split()
+        keyword = words[0].lower() if words else ""
+        if block is None and keyword == ".subckt" and len(words) > 1 and words[1].lower() in wanted:
+            name = words[1].lower()
+            if name in found:
+                raise ValueError(f"subcircuit {name} is defined twice")
+            found.add(name)
+            block = [line]
+            continue
+        if block is not None:
+            block.append(line)
+            if keyword == ".ends":
+                old = parse_netlist("".join(block)).subcircuits[name]
+                new = parse_netlist(wanted[name]).subcircuits
+                if list(new) != [name]:
+                    raise ValueError(f"the replacement of {name} defines {', '.join(new) or 'nothing'}")
+                if new[name].ports != old.ports:
+                    raise ValueError(f"the replacement of {name} has ports {new[name].ports}, not {old.ports}")
+                kept.append(wanted[name].rstrip("\n") + "\n")
+                block = None
+            continue
+        kept.append(line)
+    if block is not None:
+        raise ValueError(f"subcircuit {name} has no .ends")
+    missing = sorted(set(wanted) - found)
+    if missing:
+        raise KeyError(f"the netlist defines no {', '.join(missing)}")
+    return "".join(kept)

@@ -29,6 +29,7 @@ STAGE_BITS = [f"s{stage}{side}{index}" for stage in (1, 2) for side in "pn" for 
 FLASH_BITS = [f"b{index}" for index in range(1, 16)]
 OTA_OUTPUTS = {"sha": ("shp", "shn", False), "mdac1": ("r1p", "r1n", True), "mdac2": ("r2p", "r2n", False)}
 BOOST_CAPS = ["xadc.xsha.xfe.xbp", "xadc.xsha.xfe.xbn"]
+PRECHARGE_MARGIN = 1e-9
 LIBERTY = {"tt": "tt_025C_1v80", "ss": "ss_n40C_1v60", "ff": "ff_100C_1v95"}
 
 
@@ -48,7 +49,7 @@ def deck(environment):
 .include {ROOT}/spice/adc.spice
 {sources(vdd, RAMP, FIRST_EDGE, 3)}
 {sine(AMPLITUDE, frequency)}
-xadc inp inn clk refp refn cm cmi ibias1 ibias2 ibias3 {ports} vdd 0 adc
+xadc inp inn clk refp refn cm cmi ibias1 ibias2 ibias3 rst {ports} vdd 0 adc
 
 .options reltol=1e-3 klu
 .tran 0.5n {stop:.6g} uic
@@ -123,9 +124,15 @@ def startup(waves, rising, falling, vdd):
         common = (np.interp(ends, clock_time, waves[f"v(xadc.{plus})"]) + np.interp(ends, clock_time, waves[f"v(xadc.{minus})"])) / 2
         good = np.abs(common - VCM) <= 0.010
         settled.append(first_settled(good, ends))
+
+    # each boost cap just before PH1 ends its precharge, where its charge no longer depends on the input
+    ends = codes.clock_edges(clock_time, waves["v(xadc.ph1)"], vdd, rising=True) - PRECHARGE_MARGIN
+    if ends.size < SAMPLES:
+        raise ValueError(f"the run holds {ends.size} precharge phases, fewer than {SAMPLES}")
     for cap in BOOST_CAPS:
-        ends = np.asarray(rising[1:]) - 2e-9
         charge = np.interp(ends, clock_time, waves[f"v({cap}.top)"]) - np.interp(ends, clock_time, waves[f"v({cap}.bot)"])
+        if not np.all(np.isfinite(charge)):
+            raise ValueError(f"boost cap {cap} has a non-finite charge")
         final = np.median(charge[-SAMPLES:])
         good = np.abs(charge - final) <= 0.01 * abs(final)
         settled.append(first_settled(good, ends))

@@ -25,7 +25,7 @@ vxm1 vxm1 0 {vxm1}
 vxm2 vxm2 0 {vxm2}
 
 * sha hold
-xsha shai shaj shaop shaon vcm ibsha pha phab phr phrb vdd vss ota
+xsha shai shaj shaop shaon vcm ibsha pha phab phr phrb vss vdd vss ota
 vshap shaop shalp dc 0 ac 1
 vshan shaon shaln dc 0 ac 1 180
 ishap vss shalp dc 0 ac 0
@@ -46,7 +46,7 @@ rshapp shai vxsha {tau/0.3p}
 rshapn shaj vxsha {tau/0.3p}
 
 * mdac1 amplify
-xm1 m1i m1j m1op m1on vcm ibm1 pha phab phr phrb vddm1 vss ota
+xm1 m1i m1j m1op m1on vcm ibm1 pha phab phr phrb vss vddm1 vss ota
 vm1p m1op m1lp dc 0 ac 1
 vm1n m1on m1ln dc 0 ac 1 180
 im1p vss m1lp dc 0 ac 0
@@ -77,7 +77,7 @@ rm1pp m1i vxm1 {tau/0.3p}
 rm1pn m1j vxm1 {tau/0.3p}
 
 * mdac2 amplify
-xm2 m2i m2j m2op m2on vcm ibm2 pha phab phr phrb vdd vss ota
+xm2 m2i m2j m2op m2on vcm ibm2 pha phab phr phrb vss vdd vss ota
 vm2p m2op m2lp dc 0 ac 1
 vm2n m2on m2ln dc 0 ac 1 180
 im2p vss m2lp dc 0 ac 0

@@ -96,9 +96,9 @@ rinn inn_source inn 50
 
 * stage 1 under test, loaded by stage 2 (MDAC2 and FLASH2)
 xs1 inp inn r1p r1n refp refn cm cmi ibias1 ck2 p1 p2 p3 p4 p5 p6 p7 n1 n2 n3 n4 n5 n6 n7
-+ ph2 ph2b ph2e ph2eb ph1 ph1b vdd 0 stage1
++ ph2 ph2b ph2e ph2eb ph1 ph1b 0 vdd 0 stage1
 xs2 r1p r1n r2p r2n refp refn cm cmi ibias2 ck1 q1 q2 q3 q4 q5 q6 q7 m1 m2 m3 m4 m5 m6 m7
-+ ph1 ph1b ph1e ph1eb ph2 ph2b vdd 0 stage2
++ ph1 ph1b ph1e ph1eb ph2 ph2b 0 vdd 0 stage2
 
 * FLASH3 input load on stage 2
 xloadp r2p 0 sky130_fd_pr__cap_mim_m3_1 W=8.5 L=8.5 MF=1 m=1

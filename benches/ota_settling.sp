@@ -33,7 +33,7 @@ rpha phas pha 50
 rphab phabs phab 50
 
 * amplifier
-xota inp inn outp outn vcm ibias pha phab phr phrb vdd vss ota
+xota inp inn outp outn vcm ibias pha phab phr phrb vss vdd vss ota
 
 * top plates
 xtopp inp vss sky130_fd_pr__cap_mim_m3_1 W=12.1 L=12.1 m=1

@@ -40,11 +40,11 @@ def circuit(environment):
 {sources(vdd, RAMP, FIRST_EDGE, 2)}
 xclk clk ph1 ph1b ph1e ph1eb ph2 ph2b ph2e ph2eb ck1 ck2 vdd 0 clockgen
 {sine(AMPLITUDE, frequency)}
-xsha inp inn shp shn cm cmi ibias1 ph1 ph1b ph1e ph1eb ph2 ph2b vdd 0 sha
+xsha inp inn shp shn cm cmi ibias1 ph1 ph1b ph1e ph1eb ph2 ph2b rst vdd 0 sha
 
 * stage 1 as the SHA's load, its output loaded as by MDAC2 and FLASH2
 xs1 shp shn r1p r1n refp refn cm cmi ibias2 ck2 {bits}
-+ ph2 ph2b ph2e ph2eb ph1 ph1b vdd 0 stage1
++ ph2 ph2b ph2e ph2eb ph1 ph1b rst vdd 0 stage1
 xloadp r1p 0 sky130_fd_pr__cap_mim_m3_1 W=20.5 L=20.5 MF=1 m=1
 xloadn r1n 0 sky130_fd_pr__cap_mim_m3_1 W=20.5 L=20.5 MF=1 m=1
 
@@ -79,7 +79,9 @@ write spectrum.raw
     # device stress on every node
     stop = FIRST_EDGE + STRESS_CYCLES * PERIOD
     start = stop - STRESS_SAVED * PERIOD
-    stressed = simulate(folder, "stress", base + f""".tran 0.5n {stop:.6g} {start:.6g} uic
+    # gear integration, since trapezoidal steps ring point to point on small logic nodes and read as overshoot past the rails
+    stressed = simulate(folder, "stress", base + f""".options method=gear
+.tran 0.5n {stop:.6g} {start:.6g} uic
 .save all
 .control
 run

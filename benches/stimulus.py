@@ -13,18 +13,24 @@ from adc import raw  # noqa: E402
 PERIOD = 100e-9
 VCM, VREFP, VREFN, VCMI = 0.9, 1.156, 0.644, 0.6
 IBIAS = 40e-6
-SOURCE_RESISTANCE = {"clock": 50, "input": 25, "reference": 5}
+SOURCE_RESISTANCE = {"clock": 50, "input": 25, "reference": 5, "reset": 1000}
+RESET_HOLD = 150e-9
 FAILURE = re.compile(r"(?im)^\s*(error|fatal)\b|timestep too small|simulation\(s\) aborted")
 
 
 def sources(vdd, ramp, first_edge, biases):
-    """Supply ramp, bias currents that start with it, references, and the clock from first_edge."""
+    """Supply ramp, bias currents that start with it, power-on reset, references, and the clock from first_edge."""
     bias_lines = "\n".join(f"ibias{index} vdd ibias{index} pwl(0 0 {ramp} {IBIAS})" for index in range(1, biases + 1))
     reference = SOURCE_RESISTANCE["reference"]
+    release = ramp + RESET_HOLD
     return f"""
 * supply ramp and bias currents that start with it
 vsupply vdd 0 pwl(0 0 {ramp} {vdd})
 {bias_lines}
+
+* power-on reset, released {RESET_HOLD * 1e9:g} ns after the ramp once the CMFB reference has settled
+vreset reset_source 0 pwl(0 0 {ramp} {vdd} {release} {vdd} {release + 2e-9} 0)
+rreset reset_source rst {SOURCE_RESISTANCE['reset']}
 
 * references through their source resistance
 vrefp refp_source 0 {VREFP}

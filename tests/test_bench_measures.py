@@ -28,35 +28,62 @@ def test_first_settled_takes_the_last_bad_check():
     assert converter.first_settled(np.array([1] * 9 + [0], bool), ends) is None
 
 
-def synthetic_run(decay):
-    time = np.arange(0, converter.FIRST_EDGE + 30 * PERIOD, 0.1e-9)
+def synthetic_run(decay, boost_decay=(0.0, 0.0)):
+    """OTA outputs whose common mode settles by decay a cycle, and boost caps that lose an input-dependent charge while PH1 tracks."""
+    time = np.arange(0, converter.FIRST_EDGE + 80 * PERIOD, 0.1e-9)
     waves = {"time": time, "v(clk)": clock(time, converter.FIRST_EDGE, PERIOD / 2)}
+    waves["v(xadc.ph1)"] = clock(time, converter.FIRST_EDGE + 1e-9, PERIOD / 2 - 2e-9)
     cycles = np.clip((time - converter.RAMP) / PERIOD, 0, None)
     error = -0.5 * decay ** cycles
     for plus, minus, _ in converter.OTA_OUTPUTS.values():
         waves[f"v(xadc.{plus})"] = converter.VCM + error + 0.1
         waves[f"v(xadc.{minus})"] = converter.VCM + error - 0.1
-    for cap in converter.BOOST_CAPS:
-        waves[f"v({cap}.top)"] = np.full_like(time, 1.8)
-        waves[f"v({cap}.bot)"] = np.zeros_like(time)
+    tracking = waves["v(xadc.ph1)"] / VDD
+    signal = 0.5 * np.sin(2 * np.pi * 0.37 * cycles)
+    for cap, rate in zip(converter.BOOST_CAPS, boost_decay):
+        precharged = 1.79 - 0.5 * rate ** cycles
+        bottom = tracking * (converter.VCM + signal)
+        waves[f"v({cap}.bot)"] = bottom
+        waves[f"v({cap}.top)"] = bottom + precharged - tracking * 0.3 * (1 + signal)
     return waves
+
+
+def run_startup(waves):
+    rising = converter.codes.clock_edges(waves["time"], waves["v(clk)"], VDD, rising=True)
+    falling = converter.codes.clock_edges(waves["time"], waves["v(clk)"], VDD, rising=False)
+    return converter.startup(waves, rising, falling, VDD)
 
 
 @pytest.mark.parametrize("decay, cycles", [(0.5, 6), (0.25, 3)])
 def test_startup_counts_cycles_until_the_common_mode_is_within_10_mv(decay, cycles):
-    waves = synthetic_run(decay)
-    rising = converter.codes.clock_edges(waves["time"], waves["v(clk)"], VDD, rising=True)
-    falling = converter.codes.clock_edges(waves["time"], waves["v(clk)"], VDD, rising=False)
-    found = converter.startup(waves, rising, falling, VDD)
     # the error at the check k cycles after the ramp is 0.5 * decay ** k, within 10 mV from this count on
-    assert cycles - 1 <= found <= cycles + 1.5
+    assert cycles - 1 <= run_startup(synthetic_run(decay)) <= cycles + 1.5
 
 
 def test_startup_never_settled_is_a_fail_value():
-    waves = synthetic_run(1.0)
-    rising = converter.codes.clock_edges(waves["time"], waves["v(clk)"], VDD, rising=True)
-    falling = converter.codes.clock_edges(waves["time"], waves["v(clk)"], VDD, rising=False)
-    assert converter.startup(waves, rising, falling, VDD) > 8
+    assert run_startup(synthetic_run(1.0)) > 8
+
+
+def test_startup_judges_the_boost_cap_at_the_end_of_its_precharge():
+    # 0.5 * 0.6 ** k falls under 1% of 1.79 V after 6.5 cycles, so the precharge that ends 7 cycles after the ramp is the first
+    # good one; the charge lost while tracking follows the input and must not count
+    assert run_startup(synthetic_run(0.25, (0.6, 0.0))) == pytest.approx(7, abs=0.05)
+
+
+@pytest.mark.parametrize("rates", [(0.6, 0.3), (0.3, 0.6)])
+def test_startup_takes_the_slower_boost_cap(rates):
+    assert run_startup(synthetic_run(0.25, rates)) == pytest.approx(7, abs=0.05)
+
+
+def test_startup_without_the_phase_or_with_a_broken_plate_fails():
+    waves = synthetic_run(0.25)
+    del waves["v(xadc.ph1)"]
+    with pytest.raises(KeyError):
+        run_startup(waves)
+    waves = synthetic_run(0.25)
+    waves[f"v({converter.BOOST_CAPS[1]}.top)"][-3000:] = np.nan
+    with pytest.raises(ValueError):
+        run_startup(waves)
 
 
 def test_power_of_known_currents():

@@ -1,6 +1,6 @@
 import pytest
 
-from adc.netlist import mos_devices, parse_netlist
+from adc.netlist import mos_devices, parse_netlist, replace_subcircuits
 
 CELL = """.subckt inv a y vdd vss
 xm1 y a vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=1
@@ -22,3 +22,30 @@ def test_different_copy_of_a_cell_fails_in_either_order():
         parse_netlist(CELL, other)
     with pytest.raises(ValueError):
         parse_netlist(other, CELL)
+
+
+def test_replace_subcircuits_swaps_the_cell_in_place():
+    drawn = """* drawn
+.subckt inv a y vdd vss
+xm1 y a vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=0.5
+xm2 y a vdd vdd sky130_fd_pr__pfet_01v8 l=0.15 w=1
+cw0 y vss 2e-15
+.ends
+"""
+    text = "x1 in out vdd 0 inv\n" + CELL + ".subckt other p q\nr1 p q 1k\n.ends\n"
+    netlist = parse_netlist(replace_subcircuits(text, {"INV": drawn}))
+    assert [tokens[-1] for _, tokens in netlist.subcircuits["inv"].elements] == ["sky130_fd_pr__nfet_01v8", "sky130_fd_pr__pfet_01v8"]
+    assert "w=0.5" in replace_subcircuits(text, {"inv": drawn})
+    assert set(netlist.subcircuits) == {"inv", "other"}
+    assert [device.name for device in mos_devices(netlist)] == ["x1.xm1", "x1.xm2"]
+
+
+def test_replace_subcircuits_refuses_a_missing_cell_or_other_ports():
+    with pytest.raises(KeyError):
+        replace_subcircuits(CELL, {"nand": CELL})
+    with pytest.raises(ValueError):
+        replace_subcircuits(CELL, {"inv": CELL.replace("inv a y vdd vss", "inv y a vdd vss")})
+    with pytest.raises(ValueError):
+        replace_subcircuits(CELL, {"inv": CELL.replace(".subckt inv", ".subckt buf")})
+    with pytest.raises(ValueError):
+        replace_subcircuits(CELL.replace(".ends\n", ""), {"inv": CELL})

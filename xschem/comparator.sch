@@ -68,18 +68,23 @@ C {sky130_fd_pr/res_high_po.sym} 100 1220 0 0 {name=RLN W=0.35 L=50 model=res_hi
 C {lab_pin.sym} 100 1190 0 0 {name=l_RLN_P lab=VDD}
 C {lab_pin.sym} 100 1250 0 0 {name=l_RLN_M lab=dn}
 C {lab_pin.sym} 80 1220 0 0 {name=l_RLN_B lab=VSS}
-T {gain 5.5, 0.5 ns} 210 1210 0 0 0.2 0.2 {}
+T {gain 3.7 with RX, settles in 0.5 ns} 210 1210 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 660 1220 0 0 {name=RLP W=0.35 L=50 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 660 1190 0 0 {name=l_RLP_P lab=VDD}
 C {lab_pin.sym} 660 1250 0 0 {name=l_RLP_M lab=dp}
 C {lab_pin.sym} 640 1220 0 0 {name=l_RLP_B lab=VSS}
-T {gain 5.5, 0.5 ns} 770 1210 0 0 0.2 0.2 {}
+T {gain 3.7 with RX, settles in 0.5 ns} 770 1210 0 0 0.2 0.2 {}
 C {capa.sym} 1220 1220 0 0 {name=Cwire_dn value=3f m=1}
 C {lab_pin.sym} 1220 1190 0 0 {name=l_Cwire_dn_p lab=dn}
 C {lab_pin.sym} 1220 1250 0 0 {name=l_Cwire_dn_m lab=VSS}
 C {capa.sym} 1780 1220 0 0 {name=Cwire_dp value=3f m=1}
 C {lab_pin.sym} 1780 1190 0 0 {name=l_Cwire_dp_p lab=dp}
 C {lab_pin.sym} 1780 1250 0 0 {name=l_Cwire_dp_m lab=VSS}
+C {sky130_fd_pr/res_high_po.sym} 100 1400 0 0 {name=RX W=0.35 L=200 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 100 1370 0 0 {name=l_RX_P lab=dp}
+C {lab_pin.sym} 100 1430 0 0 {name=l_RX_M lab=dn}
+C {lab_pin.sym} 80 1400 0 0 {name=l_RX_B lab=VSS}
+T {four loads long, so an output far from balance stays 0.25 V under VDD and the latch reset cannot lift it past VDD; gain 3.7} 210 1390 0 0 0.2 0.2 {}
 T {latch input} 0 1520 0 0 0.4 0.4 {}
 C {sky130_fd_pr/nfet_01v8.sym} 100 1600 0 0 {name=MT L=0.15 W=2 nf=2 mult=1 ad=0.29 as=0.58 pd=2.58 ps=5.16 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 120 1570 0 1 {name=l_MT_D lab=tail}
@@ -119,48 +124,86 @@ C {lab_pin.sym} 1800 2010 0 1 {name=l_MPP_D lab=xp}
 C {lab_pin.sym} 1760 1980 0 0 {name=l_MPP_G lab=xn}
 C {lab_pin.sym} 1800 1950 0 1 {name=l_MPP_S lab=VDD}
 C {lab_pin.sym} 1800 1980 0 1 {name=l_MPP_B lab=VDD}
-C {capa.sym} 100 2280 0 0 {name=Cwire_xn value=1f m=1}
+C {capa.sym} 100 2280 0 0 {name=Cwire_xn value=2f m=1}
 C {lab_pin.sym} 100 2250 0 0 {name=l_Cwire_xn_p lab=xn}
 C {lab_pin.sym} 100 2310 0 0 {name=l_Cwire_xn_m lab=VSS}
-C {capa.sym} 660 2280 0 0 {name=Cwire_xp value=1f m=1}
+T {route to the buffer and the cross-coupled gates} 210 2270 0 0 0.2 0.2 {}
+C {capa.sym} 660 2280 0 0 {name=Cwire_xp value=2f m=1}
 C {lab_pin.sym} 660 2250 0 0 {name=l_Cwire_xp_p lab=xp}
 C {lab_pin.sym} 660 2310 0 0 {name=l_Cwire_xp_m lab=VSS}
 T {reset} 0 2580 0 0 0.4 0.4 {}
-C {sky130_fd_pr/pfet_01v8.sym} 100 2660 0 0 {name=MRXN L=0.15 W=1 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 100 2660 0 0 {name=MRXN L=0.15 W=0.65 nf=1 mult=1 ad=0.1885 as=0.1885 pd=1.88 ps=1.88 nrd=0.446 nrs=0.446 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 120 2690 0 1 {name=l_MRXN_D lab=xn}
 C {lab_pin.sym} 80 2660 0 0 {name=l_MRXN_G lab=CLK}
 C {lab_pin.sym} 120 2630 0 1 {name=l_MRXN_S lab=VDD}
 C {lab_pin.sym} 120 2660 0 1 {name=l_MRXN_B lab=VDD}
-C {sky130_fd_pr/pfet_01v8.sym} 660 2660 0 0 {name=MRXP L=0.15 W=1 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {narrow, so less channel charge lands on xn and xp past VDD as CLK rises} 210 2650 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 660 2660 0 0 {name=MRXP L=0.15 W=0.65 nf=1 mult=1 ad=0.1885 as=0.1885 pd=1.88 ps=1.88 nrd=0.446 nrs=0.446 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 680 2690 0 1 {name=l_MRXP_D lab=xp}
 C {lab_pin.sym} 640 2660 0 0 {name=l_MRXP_G lab=CLK}
 C {lab_pin.sym} 680 2630 0 1 {name=l_MRXP_S lab=VDD}
 C {lab_pin.sym} 680 2660 0 1 {name=l_MRXP_B lab=VDD}
-C {sky130_fd_pr/pfet_01v8.sym} 1220 2660 0 0 {name=MRFN L=0.15 W=1 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1240 2690 0 1 {name=l_MRFN_D lab=fn}
-C {lab_pin.sym} 1200 2660 0 0 {name=l_MRFN_G lab=CLK}
-C {lab_pin.sym} 1240 2630 0 1 {name=l_MRFN_S lab=VDD}
-C {lab_pin.sym} 1240 2660 0 1 {name=l_MRFN_B lab=VDD}
-C {sky130_fd_pr/pfet_01v8.sym} 1780 2660 0 0 {name=MRFP L=0.15 W=1 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1800 2690 0 1 {name=l_MRFP_D lab=fp}
-C {lab_pin.sym} 1760 2660 0 0 {name=l_MRFP_G lab=CLK}
-C {lab_pin.sym} 1800 2630 0 1 {name=l_MRFP_S lab=VDD}
-C {lab_pin.sym} 1800 2660 0 1 {name=l_MRFP_B lab=VDD}
+T {fn and fp have no reset device: they precharge through MNN and MNP, so the reset edge lifts the tail less} 1330 2650 0 0 0.2 0.2 {}
 T {output buffers} 0 2960 0 0 0.4 0.4 {}
-C {sky130_stdcells/inv_1.sym} 100 3040 0 0 {name=XBN VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__}
-C {lab_pin.sym} 60 3040 0 0 {name=l_XBN_A lab=xn}
-C {lab_pin.sym} 140 3040 0 1 {name=l_XBN_Y lab=set}
+C {sky130_fd_pr/nfet_01v8.sym} 100 3040 0 0 {name=MBNN L=0.15 W=0.65 nf=1 mult=1 ad=0.1885 as=0.1885 pd=1.88 ps=1.88 nrd=0.446 nrs=0.446 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 120 3010 0 1 {name=l_MBNN_D lab=set}
+C {lab_pin.sym} 80 3040 0 0 {name=l_MBNN_G lab=xn}
+C {lab_pin.sym} 120 3070 0 1 {name=l_MBNN_S lab=VSS}
+C {lab_pin.sym} 120 3040 0 1 {name=l_MBNN_B lab=VSS}
 T {state-independent load, a NAND input would give hysteresis} 210 3030 0 0 0.2 0.2 {}
-C {sky130_stdcells/inv_1.sym} 660 3040 0 0 {name=XBP VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__}
-C {lab_pin.sym} 620 3040 0 0 {name=l_XBP_A lab=xp}
-C {lab_pin.sym} 700 3040 0 1 {name=l_XBP_Y lab=clear}
-T {state-independent load, a NAND input would give hysteresis} 770 3030 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 660 3040 0 0 {name=MBNP L=0.15 W=1 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 680 3070 0 1 {name=l_MBNP_D lab=set}
+C {lab_pin.sym} 640 3040 0 0 {name=l_MBNP_G lab=xn}
+C {lab_pin.sym} 680 3010 0 1 {name=l_MBNP_S lab=VDD}
+C {lab_pin.sym} 680 3040 0 1 {name=l_MBNP_B lab=VDD}
+C {sky130_fd_pr/nfet_01v8.sym} 1220 3040 0 0 {name=MBPN L=0.15 W=0.65 nf=1 mult=1 ad=0.1885 as=0.1885 pd=1.88 ps=1.88 nrd=0.446 nrs=0.446 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1240 3010 0 1 {name=l_MBPN_D lab=clear}
+C {lab_pin.sym} 1200 3040 0 0 {name=l_MBPN_G lab=xp}
+C {lab_pin.sym} 1240 3070 0 1 {name=l_MBPN_S lab=VSS}
+C {lab_pin.sym} 1240 3040 0 1 {name=l_MBPN_B lab=VSS}
+C {sky130_fd_pr/pfet_01v8.sym} 1780 3040 0 0 {name=MBPP L=0.15 W=1 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1800 3070 0 1 {name=l_MBPP_D lab=clear}
+C {lab_pin.sym} 1760 3040 0 0 {name=l_MBPP_G lab=xp}
+C {lab_pin.sym} 1800 3010 0 1 {name=l_MBPP_S lab=VDD}
+C {lab_pin.sym} 1800 3040 0 1 {name=l_MBPP_B lab=VDD}
 T {set-reset latch} 0 3340 0 0 0.4 0.4 {}
-C {sky130_stdcells/nor2_1.sym} 100 3420 0 0 {name=XSET VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__}
-C {lab_pin.sym} 40 3400 0 0 {name=l_XSET_A lab=set}
-C {lab_pin.sym} 40 3440 0 0 {name=l_XSET_B lab=OUTP}
-C {lab_pin.sym} 160 3420 0 1 {name=l_XSET_Y lab=OUTN}
-C {sky130_stdcells/nor2_1.sym} 660 3420 0 0 {name=XCLR VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__}
-C {lab_pin.sym} 600 3400 0 0 {name=l_XCLR_A lab=clear}
-C {lab_pin.sym} 600 3440 0 0 {name=l_XCLR_B lab=OUTN}
-C {lab_pin.sym} 720 3420 0 1 {name=l_XCLR_Y lab=OUTP}
+C {sky130_fd_pr/nfet_01v8.sym} 100 3420 0 0 {name=MS L=0.15 W=0.65 nf=1 mult=1 ad=0.1885 as=0.1885 pd=1.88 ps=1.88 nrd=0.446 nrs=0.446 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 120 3390 0 1 {name=l_MS_D lab=OUTN}
+C {lab_pin.sym} 80 3420 0 0 {name=l_MS_G lab=set}
+C {lab_pin.sym} 120 3450 0 1 {name=l_MS_S lab=VSS}
+C {lab_pin.sym} 120 3420 0 1 {name=l_MS_B lab=VSS}
+T {overrides the keeper; no series stack, so no inner node to kick past a rail} 210 3410 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 660 3420 0 0 {name=MC L=0.15 W=0.65 nf=1 mult=1 ad=0.1885 as=0.1885 pd=1.88 ps=1.88 nrd=0.446 nrs=0.446 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 680 3390 0 1 {name=l_MC_D lab=OUTP}
+C {lab_pin.sym} 640 3420 0 0 {name=l_MC_G lab=clear}
+C {lab_pin.sym} 680 3450 0 1 {name=l_MC_S lab=VSS}
+C {lab_pin.sym} 680 3420 0 1 {name=l_MC_B lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 100 3720 0 0 {name=MKNN L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.69 nrs=0.69 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 120 3690 0 1 {name=l_MKNN_D lab=OUTN}
+C {lab_pin.sym} 80 3720 0 0 {name=l_MKNN_G lab=OUTP}
+C {lab_pin.sym} 120 3750 0 1 {name=l_MKNN_S lab=VSS}
+C {lab_pin.sym} 120 3720 0 1 {name=l_MKNN_B lab=VSS}
+T {keeper, weaker than MS and MC at ss_cold} 210 3710 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 660 3720 0 0 {name=MKNP L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.69 nrs=0.69 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 680 3750 0 1 {name=l_MKNP_D lab=OUTN}
+C {lab_pin.sym} 640 3720 0 0 {name=l_MKNP_G lab=OUTP}
+C {lab_pin.sym} 680 3690 0 1 {name=l_MKNP_S lab=VDD}
+C {lab_pin.sym} 680 3720 0 1 {name=l_MKNP_B lab=VDD}
+T {minimum, so the rising output edge stays slow enough for the decoder stacks} 770 3710 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1220 3720 0 0 {name=MKPN L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.69 nrs=0.69 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1240 3690 0 1 {name=l_MKPN_D lab=OUTP}
+C {lab_pin.sym} 1200 3720 0 0 {name=l_MKPN_G lab=OUTN}
+C {lab_pin.sym} 1240 3750 0 1 {name=l_MKPN_S lab=VSS}
+C {lab_pin.sym} 1240 3720 0 1 {name=l_MKPN_B lab=VSS}
+C {sky130_fd_pr/pfet_01v8.sym} 1780 3720 0 0 {name=MKPP L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.69 nrs=0.69 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1800 3750 0 1 {name=l_MKPP_D lab=OUTP}
+C {lab_pin.sym} 1760 3720 0 0 {name=l_MKPP_G lab=OUTN}
+C {lab_pin.sym} 1800 3690 0 1 {name=l_MKPP_S lab=VDD}
+C {lab_pin.sym} 1800 3720 0 1 {name=l_MKPP_B lab=VDD}
+C {capa.sym} 100 4020 0 0 {name=Cwire_outp value=3f m=1}
+C {lab_pin.sym} 100 3990 0 0 {name=l_Cwire_outp_p lab=OUTP}
+C {lab_pin.sym} 100 4050 0 0 {name=l_Cwire_outp_m lab=VSS}
+T {route to the DAC decoder and the correction logic} 210 4010 0 0 0.2 0.2 {}
+C {capa.sym} 660 4020 0 0 {name=Cwire_outn value=3f m=1}
+C {lab_pin.sym} 660 3990 0 0 {name=l_Cwire_outn_p lab=OUTN}
+C {lab_pin.sym} 660 4050 0 0 {name=l_Cwire_outn_m lab=VSS}

@@ -14,28 +14,56 @@ C {iopin.sym} -300 240 0 0 {name=p6 lab=VREFP}
 C {iopin.sym} -300 280 0 0 {name=p7 lab=VREFN}
 C {iopin.sym} -300 320 0 0 {name=p8 lab=VCM}
 C {iopin.sym} -300 360 0 0 {name=p9 lab=VCMI}
-C {iopin.sym} -300 400 0 0 {name=p10 lab=P1}
-C {iopin.sym} -300 440 0 0 {name=p11 lab=P2}
-C {iopin.sym} -300 480 0 0 {name=p12 lab=P3}
-C {iopin.sym} -300 520 0 0 {name=p13 lab=P4}
-C {iopin.sym} -300 560 0 0 {name=p14 lab=P5}
-C {iopin.sym} -300 600 0 0 {name=p15 lab=P6}
-C {iopin.sym} -300 640 0 0 {name=p16 lab=P7}
-C {iopin.sym} -300 680 0 0 {name=p17 lab=N1}
-C {iopin.sym} -300 720 0 0 {name=p18 lab=N2}
-C {iopin.sym} -300 760 0 0 {name=p19 lab=N3}
-C {iopin.sym} -300 800 0 0 {name=p20 lab=N4}
-C {iopin.sym} -300 840 0 0 {name=p21 lab=N5}
-C {iopin.sym} -300 880 0 0 {name=p22 lab=N6}
-C {iopin.sym} -300 920 0 0 {name=p23 lab=N7}
-C {iopin.sym} -300 960 0 0 {name=p24 lab=PHS}
-C {iopin.sym} -300 1000 0 0 {name=p25 lab=PHSB}
-C {iopin.sym} -300 1040 0 0 {name=p26 lab=PHSE}
-C {iopin.sym} -300 1080 0 0 {name=p27 lab=PHSEB}
-C {iopin.sym} -300 1120 0 0 {name=p28 lab=PHA}
-C {iopin.sym} -300 1160 0 0 {name=p29 lab=PHAB}
-C {iopin.sym} -300 1200 0 0 {name=p30 lab=VDD}
-C {iopin.sym} -300 1240 0 0 {name=p31 lab=VSS}
+C {iopin.sym} -300 400 0 0 {name=p10 lab=UP1}
+C {iopin.sym} -300 440 0 0 {name=p11 lab=UP2}
+C {iopin.sym} -300 480 0 0 {name=p12 lab=UP3}
+C {iopin.sym} -300 520 0 0 {name=p13 lab=UP4}
+C {iopin.sym} -300 560 0 0 {name=p14 lab=UP5}
+C {iopin.sym} -300 600 0 0 {name=p15 lab=UP6}
+C {iopin.sym} -300 640 0 0 {name=p16 lab=UP7}
+C {iopin.sym} -300 680 0 0 {name=p17 lab=UPB1}
+C {iopin.sym} -300 720 0 0 {name=p18 lab=UPB2}
+C {iopin.sym} -300 760 0 0 {name=p19 lab=UPB3}
+C {iopin.sym} -300 800 0 0 {name=p20 lab=UPB4}
+C {iopin.sym} -300 840 0 0 {name=p21 lab=UPB5}
+C {iopin.sym} -300 880 0 0 {name=p22 lab=UPB6}
+C {iopin.sym} -300 920 0 0 {name=p23 lab=UPB7}
+C {iopin.sym} -300 960 0 0 {name=p24 lab=DN1}
+C {iopin.sym} -300 1000 0 0 {name=p25 lab=DN2}
+C {iopin.sym} -300 1040 0 0 {name=p26 lab=DN3}
+C {iopin.sym} -300 1080 0 0 {name=p27 lab=DN4}
+C {iopin.sym} -300 1120 0 0 {name=p28 lab=DN5}
+C {iopin.sym} -300 1160 0 0 {name=p29 lab=DN6}
+C {iopin.sym} -300 1200 0 0 {name=p30 lab=DN7}
+C {iopin.sym} -300 1240 0 0 {name=p31 lab=DNB1}
+C {iopin.sym} -300 1280 0 0 {name=p32 lab=DNB2}
+C {iopin.sym} -300 1320 0 0 {name=p33 lab=DNB3}
+C {iopin.sym} -300 1360 0 0 {name=p34 lab=DNB4}
+C {iopin.sym} -300 1400 0 0 {name=p35 lab=DNB5}
+C {iopin.sym} -300 1440 0 0 {name=p36 lab=DNB6}
+C {iopin.sym} -300 1480 0 0 {name=p37 lab=DNB7}
+C {iopin.sym} -300 1520 0 0 {name=p38 lab=Z1}
+C {iopin.sym} -300 1560 0 0 {name=p39 lab=Z2}
+C {iopin.sym} -300 1600 0 0 {name=p40 lab=Z3}
+C {iopin.sym} -300 1640 0 0 {name=p41 lab=Z4}
+C {iopin.sym} -300 1680 0 0 {name=p42 lab=Z5}
+C {iopin.sym} -300 1720 0 0 {name=p43 lab=Z6}
+C {iopin.sym} -300 1760 0 0 {name=p44 lab=Z7}
+C {iopin.sym} -300 1800 0 0 {name=p45 lab=ZB1}
+C {iopin.sym} -300 1840 0 0 {name=p46 lab=ZB2}
+C {iopin.sym} -300 1880 0 0 {name=p47 lab=ZB3}
+C {iopin.sym} -300 1920 0 0 {name=p48 lab=ZB4}
+C {iopin.sym} -300 1960 0 0 {name=p49 lab=ZB5}
+C {iopin.sym} -300 2000 0 0 {name=p50 lab=ZB6}
+C {iopin.sym} -300 2040 0 0 {name=p51 lab=ZB7}
+C {iopin.sym} -300 2080 0 0 {name=p52 lab=PHS}
+C {iopin.sym} -300 2120 0 0 {name=p53 lab=PHSB}
+C {iopin.sym} -300 2160 0 0 {name=p54 lab=PHSE}
+C {iopin.sym} -300 2200 0 0 {name=p55 lab=PHSEB}
+C {iopin.sym} -300 2240 0 0 {name=p56 lab=PHA}
+C {iopin.sym} -300 2280 0 0 {name=p57 lab=PHAB}
+C {iopin.sym} -300 2320 0 0 {name=p58 lab=VDD}
+C {iopin.sym} -300 2360 0 0 {name=p59 lab=VSS}
 T {unit caps p} 0 0 0 0 0.4 0.4 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 100 80 0 0 {name=C0p model=cap_mim_m3_1 W=6.95 L=6.95 MF=1 spiceprefix=X}
 C {lab_pin.sym} 100 50 0 0 {name=l_C0p_c0 lab=TOPP}
@@ -171,143 +199,143 @@ C {lab_pin.sym} 100 2370 0 0 {name=l_Cwire_outp_m lab=VSS}
 T {dac switches p} 0 2640 0 0 0.4 0.4 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 100 2720 0 0 {name=MRP1p L=0.35 W=2 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 120 2750 0 1 {name=l_MRP1p_D lab=bp1}
-C {lab_pin.sym} 80 2720 0 0 {name=l_MRP1p_G lab=upb1}
+C {lab_pin.sym} 80 2720 0 0 {name=l_MRP1p_G lab=UPB1}
 C {lab_pin.sym} 120 2690 0 1 {name=l_MRP1p_S lab=VREFP}
 C {lab_pin.sym} 120 2720 0 1 {name=l_MRP1p_B lab=VDD}
 T {low Vt, VREFP must pass at ss_cold} 210 2710 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 660 2720 0 0 {name=MRN1p L=0.15 W=1 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 680 2690 0 1 {name=l_MRN1p_D lab=bp1}
-C {lab_pin.sym} 640 2720 0 0 {name=l_MRN1p_G lab=dn1}
+C {lab_pin.sym} 640 2720 0 0 {name=l_MRN1p_G lab=DN1}
 C {lab_pin.sym} 680 2750 0 1 {name=l_MRN1p_S lab=VREFN}
 C {lab_pin.sym} 680 2720 0 1 {name=l_MRN1p_B lab=VSS}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1220 2720 0 0 {name=MMN1p L=0.15 W=1 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1240 2690 0 1 {name=l_MMN1p_D lab=bp1}
-C {lab_pin.sym} 1200 2720 0 0 {name=l_MMN1p_G lab=z1}
+C {lab_pin.sym} 1200 2720 0 0 {name=l_MMN1p_G lab=Z1}
 C {lab_pin.sym} 1240 2750 0 1 {name=l_MMN1p_S lab=VCM}
 C {lab_pin.sym} 1240 2720 0 1 {name=l_MMN1p_B lab=VSS}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1780 2720 0 0 {name=MMP1p L=0.35 W=2 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1800 2750 0 1 {name=l_MMP1p_D lab=bp1}
-C {lab_pin.sym} 1760 2720 0 0 {name=l_MMP1p_G lab=zb1}
+C {lab_pin.sym} 1760 2720 0 0 {name=l_MMP1p_G lab=ZB1}
 C {lab_pin.sym} 1800 2690 0 1 {name=l_MMP1p_S lab=VCM}
 C {lab_pin.sym} 1800 2720 0 1 {name=l_MMP1p_B lab=VDD}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 100 3020 0 0 {name=MRP2p L=0.35 W=2 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 120 3050 0 1 {name=l_MRP2p_D lab=bp2}
-C {lab_pin.sym} 80 3020 0 0 {name=l_MRP2p_G lab=upb2}
+C {lab_pin.sym} 80 3020 0 0 {name=l_MRP2p_G lab=UPB2}
 C {lab_pin.sym} 120 2990 0 1 {name=l_MRP2p_S lab=VREFP}
 C {lab_pin.sym} 120 3020 0 1 {name=l_MRP2p_B lab=VDD}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 660 3020 0 0 {name=MRN2p L=0.15 W=1 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 680 2990 0 1 {name=l_MRN2p_D lab=bp2}
-C {lab_pin.sym} 640 3020 0 0 {name=l_MRN2p_G lab=dn2}
+C {lab_pin.sym} 640 3020 0 0 {name=l_MRN2p_G lab=DN2}
 C {lab_pin.sym} 680 3050 0 1 {name=l_MRN2p_S lab=VREFN}
 C {lab_pin.sym} 680 3020 0 1 {name=l_MRN2p_B lab=VSS}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1220 3020 0 0 {name=MMN2p L=0.15 W=1 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1240 2990 0 1 {name=l_MMN2p_D lab=bp2}
-C {lab_pin.sym} 1200 3020 0 0 {name=l_MMN2p_G lab=z2}
+C {lab_pin.sym} 1200 3020 0 0 {name=l_MMN2p_G lab=Z2}
 C {lab_pin.sym} 1240 3050 0 1 {name=l_MMN2p_S lab=VCM}
 C {lab_pin.sym} 1240 3020 0 1 {name=l_MMN2p_B lab=VSS}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1780 3020 0 0 {name=MMP2p L=0.35 W=2 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1800 3050 0 1 {name=l_MMP2p_D lab=bp2}
-C {lab_pin.sym} 1760 3020 0 0 {name=l_MMP2p_G lab=zb2}
+C {lab_pin.sym} 1760 3020 0 0 {name=l_MMP2p_G lab=ZB2}
 C {lab_pin.sym} 1800 2990 0 1 {name=l_MMP2p_S lab=VCM}
 C {lab_pin.sym} 1800 3020 0 1 {name=l_MMP2p_B lab=VDD}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 100 3320 0 0 {name=MRP3p L=0.35 W=2 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 120 3350 0 1 {name=l_MRP3p_D lab=bp3}
-C {lab_pin.sym} 80 3320 0 0 {name=l_MRP3p_G lab=upb3}
+C {lab_pin.sym} 80 3320 0 0 {name=l_MRP3p_G lab=UPB3}
 C {lab_pin.sym} 120 3290 0 1 {name=l_MRP3p_S lab=VREFP}
 C {lab_pin.sym} 120 3320 0 1 {name=l_MRP3p_B lab=VDD}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 660 3320 0 0 {name=MRN3p L=0.15 W=1 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 680 3290 0 1 {name=l_MRN3p_D lab=bp3}
-C {lab_pin.sym} 640 3320 0 0 {name=l_MRN3p_G lab=dn3}
+C {lab_pin.sym} 640 3320 0 0 {name=l_MRN3p_G lab=DN3}
 C {lab_pin.sym} 680 3350 0 1 {name=l_MRN3p_S lab=VREFN}
 C {lab_pin.sym} 680 3320 0 1 {name=l_MRN3p_B lab=VSS}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1220 3320 0 0 {name=MMN3p L=0.15 W=1 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1240 3290 0 1 {name=l_MMN3p_D lab=bp3}
-C {lab_pin.sym} 1200 3320 0 0 {name=l_MMN3p_G lab=z3}
+C {lab_pin.sym} 1200 3320 0 0 {name=l_MMN3p_G lab=Z3}
 C {lab_pin.sym} 1240 3350 0 1 {name=l_MMN3p_S lab=VCM}
 C {lab_pin.sym} 1240 3320 0 1 {name=l_MMN3p_B lab=VSS}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1780 3320 0 0 {name=MMP3p L=0.35 W=2 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1800 3350 0 1 {name=l_MMP3p_D lab=bp3}
-C {lab_pin.sym} 1760 3320 0 0 {name=l_MMP3p_G lab=zb3}
+C {lab_pin.sym} 1760 3320 0 0 {name=l_MMP3p_G lab=ZB3}
 C {lab_pin.sym} 1800 3290 0 1 {name=l_MMP3p_S lab=VCM}
 C {lab_pin.sym} 1800 3320 0 1 {name=l_MMP3p_B lab=VDD}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 100 3620 0 0 {name=MRP4p L=0.35 W=2 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 120 3650 0 1 {name=l_MRP4p_D lab=bp4}
-C {lab_pin.sym} 80 3620 0 0 {name=l_MRP4p_G lab=upb4}
+C {lab_pin.sym} 80 3620 0 0 {name=l_MRP4p_G lab=UPB4}
 C {lab_pin.sym} 120 3590 0 1 {name=l_MRP4p_S lab=VREFP}
 C {lab_pin.sym} 120 3620 0 1 {name=l_MRP4p_B lab=VDD}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 660 3620 0 0 {name=MRN4p L=0.15 W=1 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 680 3590 0 1 {name=l_MRN4p_D lab=bp4}
-C {lab_pin.sym} 640 3620 0 0 {name=l_MRN4p_G lab=dn4}
+C {lab_pin.sym} 640 3620 0 0 {name=l_MRN4p_G lab=DN4}
 C {lab_pin.sym} 680 3650 0 1 {name=l_MRN4p_S lab=VREFN}
 C {lab_pin.sym} 680 3620 0 1 {name=l_MRN4p_B lab=VSS}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1220 3620 0 0 {name=MMN4p L=0.15 W=1 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1240 3590 0 1 {name=l_MMN4p_D lab=bp4}
-C {lab_pin.sym} 1200 3620 0 0 {name=l_MMN4p_G lab=z4}
+C {lab_pin.sym} 1200 3620 0 0 {name=l_MMN4p_G lab=Z4}
 C {lab_pin.sym} 1240 3650 0 1 {name=l_MMN4p_S lab=VCM}
 C {lab_pin.sym} 1240 3620 0 1 {name=l_MMN4p_B lab=VSS}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1780 3620 0 0 {name=MMP4p L=0.35 W=2 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1800 3650 0 1 {name=l_MMP4p_D lab=bp4}
-C {lab_pin.sym} 1760 3620 0 0 {name=l_MMP4p_G lab=zb4}
+C {lab_pin.sym} 1760 3620 0 0 {name=l_MMP4p_G lab=ZB4}
 C {lab_pin.sym} 1800 3590 0 1 {name=l_MMP4p_S lab=VCM}
 C {lab_pin.sym} 1800 3620 0 1 {name=l_MMP4p_B lab=VDD}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 100 3920 0 0 {name=MRP5p L=0.35 W=2 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 120 3950 0 1 {name=l_MRP5p_D lab=bp5}
-C {lab_pin.sym} 80 3920 0 0 {name=l_MRP5p_G lab=upb5}
+C {lab_pin.sym} 80 3920 0 0 {name=l_MRP5p_G lab=UPB5}
 C {lab_pin.sym} 120 3890 0 1 {name=l_MRP5p_S lab=VREFP}
 C {lab_pin.sym} 120 3920 0 1 {name=l_MRP5p_B lab=VDD}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 660 3920 0 0 {name=MRN5p L=0.15 W=1 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 680 3890 0 1 {name=l_MRN5p_D lab=bp5}
-C {lab_pin.sym} 640 3920 0 0 {name=l_MRN5p_G lab=dn5}
+C {lab_pin.sym} 640 3920 0 0 {name=l_MRN5p_G lab=DN5}
 C {lab_pin.sym} 680 3950 0 1 {name=l_MRN5p_S lab=VREFN}
 C {lab_pin.sym} 680 3920 0 1 {name=l_MRN5p_B lab=VSS}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1220 3920 0 0 {name=MMN5p L=0.15 W=1 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1240 3890 0 1 {name=l_MMN5p_D lab=bp5}
-C {lab_pin.sym} 1200 3920 0 0 {name=l_MMN5p_G lab=z5}
+C {lab_pin.sym} 1200 3920 0 0 {name=l_MMN5p_G lab=Z5}
 C {lab_pin.sym} 1240 3950 0 1 {name=l_MMN5p_S lab=VCM}
 C {lab_pin.sym} 1240 3920 0 1 {name=l_MMN5p_B lab=VSS}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1780 3920 0 0 {name=MMP5p L=0.35 W=2 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1800 3950 0 1 {name=l_MMP5p_D lab=bp5}
-C {lab_pin.sym} 1760 3920 0 0 {name=l_MMP5p_G lab=zb5}
+C {lab_pin.sym} 1760 3920 0 0 {name=l_MMP5p_G lab=ZB5}
 C {lab_pin.sym} 1800 3890 0 1 {name=l_MMP5p_S lab=VCM}
 C {lab_pin.sym} 1800 3920 0 1 {name=l_MMP5p_B lab=VDD}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 100 4220 0 0 {name=MRP6p L=0.35 W=2 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 120 4250 0 1 {name=l_MRP6p_D lab=bp6}
-C {lab_pin.sym} 80 4220 0 0 {name=l_MRP6p_G lab=upb6}
+C {lab_pin.sym} 80 4220 0 0 {name=l_MRP6p_G lab=UPB6}
 C {lab_pin.sym} 120 4190 0 1 {name=l_MRP6p_S lab=VREFP}
 C {lab_pin.sym} 120 4220 0 1 {name=l_MRP6p_B lab=VDD}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 660 4220 0 0 {name=MRN6p L=0.15 W=1 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 680 4190 0 1 {name=l_MRN6p_D lab=bp6}
-C {lab_pin.sym} 640 4220 0 0 {name=l_MRN6p_G lab=dn6}
+C {lab_pin.sym} 640 4220 0 0 {name=l_MRN6p_G lab=DN6}
 C {lab_pin.sym} 680 4250 0 1 {name=l_MRN6p_S lab=VREFN}
 C {lab_pin.sym} 680 4220 0 1 {name=l_MRN6p_B lab=VSS}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1220 4220 0 0 {name=MMN6p L=0.15 W=1 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1240 4190 0 1 {name=l_MMN6p_D lab=bp6}
-C {lab_pin.sym} 1200 4220 0 0 {name=l_MMN6p_G lab=z6}
+C {lab_pin.sym} 1200 4220 0 0 {name=l_MMN6p_G lab=Z6}
 C {lab_pin.sym} 1240 4250 0 1 {name=l_MMN6p_S lab=VCM}
 C {lab_pin.sym} 1240 4220 0 1 {name=l_MMN6p_B lab=VSS}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1780 4220 0 0 {name=MMP6p L=0.35 W=2 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1800 4250 0 1 {name=l_MMP6p_D lab=bp6}
-C {lab_pin.sym} 1760 4220 0 0 {name=l_MMP6p_G lab=zb6}
+C {lab_pin.sym} 1760 4220 0 0 {name=l_MMP6p_G lab=ZB6}
 C {lab_pin.sym} 1800 4190 0 1 {name=l_MMP6p_S lab=VCM}
 C {lab_pin.sym} 1800 4220 0 1 {name=l_MMP6p_B lab=VDD}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 100 4520 0 0 {name=MRP7p L=0.35 W=2 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 120 4550 0 1 {name=l_MRP7p_D lab=bp7}
-C {lab_pin.sym} 80 4520 0 0 {name=l_MRP7p_G lab=upb7}
+C {lab_pin.sym} 80 4520 0 0 {name=l_MRP7p_G lab=UPB7}
 C {lab_pin.sym} 120 4490 0 1 {name=l_MRP7p_S lab=VREFP}
 C {lab_pin.sym} 120 4520 0 1 {name=l_MRP7p_B lab=VDD}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 660 4520 0 0 {name=MRN7p L=0.15 W=1 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 680 4490 0 1 {name=l_MRN7p_D lab=bp7}
-C {lab_pin.sym} 640 4520 0 0 {name=l_MRN7p_G lab=dn7}
+C {lab_pin.sym} 640 4520 0 0 {name=l_MRN7p_G lab=DN7}
 C {lab_pin.sym} 680 4550 0 1 {name=l_MRN7p_S lab=VREFN}
 C {lab_pin.sym} 680 4520 0 1 {name=l_MRN7p_B lab=VSS}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1220 4520 0 0 {name=MMN7p L=0.15 W=1 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1240 4490 0 1 {name=l_MMN7p_D lab=bp7}
-C {lab_pin.sym} 1200 4520 0 0 {name=l_MMN7p_G lab=z7}
+C {lab_pin.sym} 1200 4520 0 0 {name=l_MMN7p_G lab=Z7}
 C {lab_pin.sym} 1240 4550 0 1 {name=l_MMN7p_S lab=VCM}
 C {lab_pin.sym} 1240 4520 0 1 {name=l_MMN7p_B lab=VSS}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1780 4520 0 0 {name=MMP7p L=0.35 W=2 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1800 4550 0 1 {name=l_MMP7p_D lab=bp7}
-C {lab_pin.sym} 1760 4520 0 0 {name=l_MMP7p_G lab=zb7}
+C {lab_pin.sym} 1760 4520 0 0 {name=l_MMP7p_G lab=ZB7}
 C {lab_pin.sym} 1800 4490 0 1 {name=l_MMP7p_S lab=VCM}
 C {lab_pin.sym} 1800 4520 0 1 {name=l_MMP7p_B lab=VDD}
 T {unit caps n} 0 4820 0 0 0.4 0.4 {}
@@ -445,334 +473,142 @@ C {lab_pin.sym} 100 7190 0 0 {name=l_Cwire_outn_m lab=VSS}
 T {dac switches n} 0 7460 0 0 0.4 0.4 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 100 7540 0 0 {name=MRP1n L=0.35 W=2 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 120 7570 0 1 {name=l_MRP1n_D lab=bn1}
-C {lab_pin.sym} 80 7540 0 0 {name=l_MRP1n_G lab=dnb1}
+C {lab_pin.sym} 80 7540 0 0 {name=l_MRP1n_G lab=DNB1}
 C {lab_pin.sym} 120 7510 0 1 {name=l_MRP1n_S lab=VREFP}
 C {lab_pin.sym} 120 7540 0 1 {name=l_MRP1n_B lab=VDD}
 T {low Vt, VREFP must pass at ss_cold} 210 7530 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 660 7540 0 0 {name=MRN1n L=0.15 W=1 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 680 7510 0 1 {name=l_MRN1n_D lab=bn1}
-C {lab_pin.sym} 640 7540 0 0 {name=l_MRN1n_G lab=up1}
+C {lab_pin.sym} 640 7540 0 0 {name=l_MRN1n_G lab=UP1}
 C {lab_pin.sym} 680 7570 0 1 {name=l_MRN1n_S lab=VREFN}
 C {lab_pin.sym} 680 7540 0 1 {name=l_MRN1n_B lab=VSS}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1220 7540 0 0 {name=MMN1n L=0.15 W=1 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1240 7510 0 1 {name=l_MMN1n_D lab=bn1}
-C {lab_pin.sym} 1200 7540 0 0 {name=l_MMN1n_G lab=z1}
+C {lab_pin.sym} 1200 7540 0 0 {name=l_MMN1n_G lab=Z1}
 C {lab_pin.sym} 1240 7570 0 1 {name=l_MMN1n_S lab=VCM}
 C {lab_pin.sym} 1240 7540 0 1 {name=l_MMN1n_B lab=VSS}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1780 7540 0 0 {name=MMP1n L=0.35 W=2 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1800 7570 0 1 {name=l_MMP1n_D lab=bn1}
-C {lab_pin.sym} 1760 7540 0 0 {name=l_MMP1n_G lab=zb1}
+C {lab_pin.sym} 1760 7540 0 0 {name=l_MMP1n_G lab=ZB1}
 C {lab_pin.sym} 1800 7510 0 1 {name=l_MMP1n_S lab=VCM}
 C {lab_pin.sym} 1800 7540 0 1 {name=l_MMP1n_B lab=VDD}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 100 7840 0 0 {name=MRP2n L=0.35 W=2 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 120 7870 0 1 {name=l_MRP2n_D lab=bn2}
-C {lab_pin.sym} 80 7840 0 0 {name=l_MRP2n_G lab=dnb2}
+C {lab_pin.sym} 80 7840 0 0 {name=l_MRP2n_G lab=DNB2}
 C {lab_pin.sym} 120 7810 0 1 {name=l_MRP2n_S lab=VREFP}
 C {lab_pin.sym} 120 7840 0 1 {name=l_MRP2n_B lab=VDD}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 660 7840 0 0 {name=MRN2n L=0.15 W=1 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 680 7810 0 1 {name=l_MRN2n_D lab=bn2}
-C {lab_pin.sym} 640 7840 0 0 {name=l_MRN2n_G lab=up2}
+C {lab_pin.sym} 640 7840 0 0 {name=l_MRN2n_G lab=UP2}
 C {lab_pin.sym} 680 7870 0 1 {name=l_MRN2n_S lab=VREFN}
 C {lab_pin.sym} 680 7840 0 1 {name=l_MRN2n_B lab=VSS}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1220 7840 0 0 {name=MMN2n L=0.15 W=1 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1240 7810 0 1 {name=l_MMN2n_D lab=bn2}
-C {lab_pin.sym} 1200 7840 0 0 {name=l_MMN2n_G lab=z2}
+C {lab_pin.sym} 1200 7840 0 0 {name=l_MMN2n_G lab=Z2}
 C {lab_pin.sym} 1240 7870 0 1 {name=l_MMN2n_S lab=VCM}
 C {lab_pin.sym} 1240 7840 0 1 {name=l_MMN2n_B lab=VSS}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1780 7840 0 0 {name=MMP2n L=0.35 W=2 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1800 7870 0 1 {name=l_MMP2n_D lab=bn2}
-C {lab_pin.sym} 1760 7840 0 0 {name=l_MMP2n_G lab=zb2}
+C {lab_pin.sym} 1760 7840 0 0 {name=l_MMP2n_G lab=ZB2}
 C {lab_pin.sym} 1800 7810 0 1 {name=l_MMP2n_S lab=VCM}
 C {lab_pin.sym} 1800 7840 0 1 {name=l_MMP2n_B lab=VDD}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 100 8140 0 0 {name=MRP3n L=0.35 W=2 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 120 8170 0 1 {name=l_MRP3n_D lab=bn3}
-C {lab_pin.sym} 80 8140 0 0 {name=l_MRP3n_G lab=dnb3}
+C {lab_pin.sym} 80 8140 0 0 {name=l_MRP3n_G lab=DNB3}
 C {lab_pin.sym} 120 8110 0 1 {name=l_MRP3n_S lab=VREFP}
 C {lab_pin.sym} 120 8140 0 1 {name=l_MRP3n_B lab=VDD}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 660 8140 0 0 {name=MRN3n L=0.15 W=1 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 680 8110 0 1 {name=l_MRN3n_D lab=bn3}
-C {lab_pin.sym} 640 8140 0 0 {name=l_MRN3n_G lab=up3}
+C {lab_pin.sym} 640 8140 0 0 {name=l_MRN3n_G lab=UP3}
 C {lab_pin.sym} 680 8170 0 1 {name=l_MRN3n_S lab=VREFN}
 C {lab_pin.sym} 680 8140 0 1 {name=l_MRN3n_B lab=VSS}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1220 8140 0 0 {name=MMN3n L=0.15 W=1 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1240 8110 0 1 {name=l_MMN3n_D lab=bn3}
-C {lab_pin.sym} 1200 8140 0 0 {name=l_MMN3n_G lab=z3}
+C {lab_pin.sym} 1200 8140 0 0 {name=l_MMN3n_G lab=Z3}
 C {lab_pin.sym} 1240 8170 0 1 {name=l_MMN3n_S lab=VCM}
 C {lab_pin.sym} 1240 8140 0 1 {name=l_MMN3n_B lab=VSS}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1780 8140 0 0 {name=MMP3n L=0.35 W=2 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1800 8170 0 1 {name=l_MMP3n_D lab=bn3}
-C {lab_pin.sym} 1760 8140 0 0 {name=l_MMP3n_G lab=zb3}
+C {lab_pin.sym} 1760 8140 0 0 {name=l_MMP3n_G lab=ZB3}
 C {lab_pin.sym} 1800 8110 0 1 {name=l_MMP3n_S lab=VCM}
 C {lab_pin.sym} 1800 8140 0 1 {name=l_MMP3n_B lab=VDD}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 100 8440 0 0 {name=MRP4n L=0.35 W=2 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 120 8470 0 1 {name=l_MRP4n_D lab=bn4}
-C {lab_pin.sym} 80 8440 0 0 {name=l_MRP4n_G lab=dnb4}
+C {lab_pin.sym} 80 8440 0 0 {name=l_MRP4n_G lab=DNB4}
 C {lab_pin.sym} 120 8410 0 1 {name=l_MRP4n_S lab=VREFP}
 C {lab_pin.sym} 120 8440 0 1 {name=l_MRP4n_B lab=VDD}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 660 8440 0 0 {name=MRN4n L=0.15 W=1 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 680 8410 0 1 {name=l_MRN4n_D lab=bn4}
-C {lab_pin.sym} 640 8440 0 0 {name=l_MRN4n_G lab=up4}
+C {lab_pin.sym} 640 8440 0 0 {name=l_MRN4n_G lab=UP4}
 C {lab_pin.sym} 680 8470 0 1 {name=l_MRN4n_S lab=VREFN}
 C {lab_pin.sym} 680 8440 0 1 {name=l_MRN4n_B lab=VSS}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1220 8440 0 0 {name=MMN4n L=0.15 W=1 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1240 8410 0 1 {name=l_MMN4n_D lab=bn4}
-C {lab_pin.sym} 1200 8440 0 0 {name=l_MMN4n_G lab=z4}
+C {lab_pin.sym} 1200 8440 0 0 {name=l_MMN4n_G lab=Z4}
 C {lab_pin.sym} 1240 8470 0 1 {name=l_MMN4n_S lab=VCM}
 C {lab_pin.sym} 1240 8440 0 1 {name=l_MMN4n_B lab=VSS}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1780 8440 0 0 {name=MMP4n L=0.35 W=2 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1800 8470 0 1 {name=l_MMP4n_D lab=bn4}
-C {lab_pin.sym} 1760 8440 0 0 {name=l_MMP4n_G lab=zb4}
+C {lab_pin.sym} 1760 8440 0 0 {name=l_MMP4n_G lab=ZB4}
 C {lab_pin.sym} 1800 8410 0 1 {name=l_MMP4n_S lab=VCM}
 C {lab_pin.sym} 1800 8440 0 1 {name=l_MMP4n_B lab=VDD}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 100 8740 0 0 {name=MRP5n L=0.35 W=2 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 120 8770 0 1 {name=l_MRP5n_D lab=bn5}
-C {lab_pin.sym} 80 8740 0 0 {name=l_MRP5n_G lab=dnb5}
+C {lab_pin.sym} 80 8740 0 0 {name=l_MRP5n_G lab=DNB5}
 C {lab_pin.sym} 120 8710 0 1 {name=l_MRP5n_S lab=VREFP}
 C {lab_pin.sym} 120 8740 0 1 {name=l_MRP5n_B lab=VDD}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 660 8740 0 0 {name=MRN5n L=0.15 W=1 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 680 8710 0 1 {name=l_MRN5n_D lab=bn5}
-C {lab_pin.sym} 640 8740 0 0 {name=l_MRN5n_G lab=up5}
+C {lab_pin.sym} 640 8740 0 0 {name=l_MRN5n_G lab=UP5}
 C {lab_pin.sym} 680 8770 0 1 {name=l_MRN5n_S lab=VREFN}
 C {lab_pin.sym} 680 8740 0 1 {name=l_MRN5n_B lab=VSS}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1220 8740 0 0 {name=MMN5n L=0.15 W=1 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1240 8710 0 1 {name=l_MMN5n_D lab=bn5}
-C {lab_pin.sym} 1200 8740 0 0 {name=l_MMN5n_G lab=z5}
+C {lab_pin.sym} 1200 8740 0 0 {name=l_MMN5n_G lab=Z5}
 C {lab_pin.sym} 1240 8770 0 1 {name=l_MMN5n_S lab=VCM}
 C {lab_pin.sym} 1240 8740 0 1 {name=l_MMN5n_B lab=VSS}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1780 8740 0 0 {name=MMP5n L=0.35 W=2 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1800 8770 0 1 {name=l_MMP5n_D lab=bn5}
-C {lab_pin.sym} 1760 8740 0 0 {name=l_MMP5n_G lab=zb5}
+C {lab_pin.sym} 1760 8740 0 0 {name=l_MMP5n_G lab=ZB5}
 C {lab_pin.sym} 1800 8710 0 1 {name=l_MMP5n_S lab=VCM}
 C {lab_pin.sym} 1800 8740 0 1 {name=l_MMP5n_B lab=VDD}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 100 9040 0 0 {name=MRP6n L=0.35 W=2 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 120 9070 0 1 {name=l_MRP6n_D lab=bn6}
-C {lab_pin.sym} 80 9040 0 0 {name=l_MRP6n_G lab=dnb6}
+C {lab_pin.sym} 80 9040 0 0 {name=l_MRP6n_G lab=DNB6}
 C {lab_pin.sym} 120 9010 0 1 {name=l_MRP6n_S lab=VREFP}
 C {lab_pin.sym} 120 9040 0 1 {name=l_MRP6n_B lab=VDD}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 660 9040 0 0 {name=MRN6n L=0.15 W=1 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 680 9010 0 1 {name=l_MRN6n_D lab=bn6}
-C {lab_pin.sym} 640 9040 0 0 {name=l_MRN6n_G lab=up6}
+C {lab_pin.sym} 640 9040 0 0 {name=l_MRN6n_G lab=UP6}
 C {lab_pin.sym} 680 9070 0 1 {name=l_MRN6n_S lab=VREFN}
 C {lab_pin.sym} 680 9040 0 1 {name=l_MRN6n_B lab=VSS}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1220 9040 0 0 {name=MMN6n L=0.15 W=1 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1240 9010 0 1 {name=l_MMN6n_D lab=bn6}
-C {lab_pin.sym} 1200 9040 0 0 {name=l_MMN6n_G lab=z6}
+C {lab_pin.sym} 1200 9040 0 0 {name=l_MMN6n_G lab=Z6}
 C {lab_pin.sym} 1240 9070 0 1 {name=l_MMN6n_S lab=VCM}
 C {lab_pin.sym} 1240 9040 0 1 {name=l_MMN6n_B lab=VSS}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1780 9040 0 0 {name=MMP6n L=0.35 W=2 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1800 9070 0 1 {name=l_MMP6n_D lab=bn6}
-C {lab_pin.sym} 1760 9040 0 0 {name=l_MMP6n_G lab=zb6}
+C {lab_pin.sym} 1760 9040 0 0 {name=l_MMP6n_G lab=ZB6}
 C {lab_pin.sym} 1800 9010 0 1 {name=l_MMP6n_S lab=VCM}
 C {lab_pin.sym} 1800 9040 0 1 {name=l_MMP6n_B lab=VDD}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 100 9340 0 0 {name=MRP7n L=0.35 W=2 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 120 9370 0 1 {name=l_MRP7n_D lab=bn7}
-C {lab_pin.sym} 80 9340 0 0 {name=l_MRP7n_G lab=dnb7}
+C {lab_pin.sym} 80 9340 0 0 {name=l_MRP7n_G lab=DNB7}
 C {lab_pin.sym} 120 9310 0 1 {name=l_MRP7n_S lab=VREFP}
 C {lab_pin.sym} 120 9340 0 1 {name=l_MRP7n_B lab=VDD}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 660 9340 0 0 {name=MRN7n L=0.15 W=1 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 680 9310 0 1 {name=l_MRN7n_D lab=bn7}
-C {lab_pin.sym} 640 9340 0 0 {name=l_MRN7n_G lab=up7}
+C {lab_pin.sym} 640 9340 0 0 {name=l_MRN7n_G lab=UP7}
 C {lab_pin.sym} 680 9370 0 1 {name=l_MRN7n_S lab=VREFN}
 C {lab_pin.sym} 680 9340 0 1 {name=l_MRN7n_B lab=VSS}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1220 9340 0 0 {name=MMN7n L=0.15 W=1 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1240 9310 0 1 {name=l_MMN7n_D lab=bn7}
-C {lab_pin.sym} 1200 9340 0 0 {name=l_MMN7n_G lab=z7}
+C {lab_pin.sym} 1200 9340 0 0 {name=l_MMN7n_G lab=Z7}
 C {lab_pin.sym} 1240 9370 0 1 {name=l_MMN7n_S lab=VCM}
 C {lab_pin.sym} 1240 9340 0 1 {name=l_MMN7n_B lab=VSS}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1780 9340 0 0 {name=MMP7n L=0.35 W=2 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1800 9370 0 1 {name=l_MMP7n_D lab=bn7}
-C {lab_pin.sym} 1760 9340 0 0 {name=l_MMP7n_G lab=zb7}
+C {lab_pin.sym} 1760 9340 0 0 {name=l_MMP7n_G lab=ZB7}
 C {lab_pin.sym} 1800 9310 0 1 {name=l_MMP7n_S lab=VCM}
 C {lab_pin.sym} 1800 9340 0 1 {name=l_MMP7n_B lab=VDD}
-T {dac decoder} 0 9640 0 0 0.4 0.4 {}
-C {sky130_stdcells/nand3_1.sym} 100 9720 0 0 {name=XU1 VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__}
-C {lab_pin.sym} 40 9680 0 0 {name=l_XU1_A lab=P1}
-C {lab_pin.sym} 40 9720 0 0 {name=l_XU1_B lab=N1}
-C {lab_pin.sym} 40 9760 0 0 {name=l_XU1_C lab=PHA}
-C {lab_pin.sym} 160 9720 0 1 {name=l_XU1_Y lab=upb1}
-T {d = +1 when both comparators are set} 210 9710 0 0 0.2 0.2 {}
-C {sky130_stdcells/inv_1.sym} 660 9720 0 0 {name=XUI1 VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__}
-C {lab_pin.sym} 620 9720 0 0 {name=l_XUI1_A lab=upb1}
-C {lab_pin.sym} 700 9720 0 1 {name=l_XUI1_Y lab=up1}
-C {sky130_stdcells/nor3_1.sym} 1220 9720 0 0 {name=XD1 VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__}
-C {lab_pin.sym} 1160 9680 0 0 {name=l_XD1_A lab=P1}
-C {lab_pin.sym} 1160 9720 0 0 {name=l_XD1_B lab=N1}
-C {lab_pin.sym} 1160 9760 0 0 {name=l_XD1_C lab=PHAB}
-C {lab_pin.sym} 1280 9720 0 1 {name=l_XD1_Y lab=dn1}
-T {d = -1 when neither is set} 1330 9710 0 0 0.2 0.2 {}
-C {sky130_stdcells/inv_1.sym} 1780 9720 0 0 {name=XDI1 VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__}
-C {lab_pin.sym} 1740 9720 0 0 {name=l_XDI1_A lab=dn1}
-C {lab_pin.sym} 1820 9720 0 1 {name=l_XDI1_Y lab=dnb1}
-C {sky130_stdcells/xor2_1.sym} 100 10020 0 0 {name=XX1 VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__}
-C {lab_pin.sym} 40 10000 0 0 {name=l_XX1_A lab=P1}
-C {lab_pin.sym} 40 10040 0 0 {name=l_XX1_B lab=N1}
-C {lab_pin.sym} 160 10020 0 1 {name=l_XX1_X lab=x1}
-C {sky130_stdcells/nand2_1.sym} 660 10020 0 0 {name=XZ1 VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__}
-C {lab_pin.sym} 600 10000 0 0 {name=l_XZ1_A lab=x1}
-C {lab_pin.sym} 600 10040 0 0 {name=l_XZ1_B lab=PHA}
-C {lab_pin.sym} 720 10020 0 1 {name=l_XZ1_Y lab=zb1}
-C {sky130_stdcells/inv_1.sym} 1220 10020 0 0 {name=XZI1 VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__}
-C {lab_pin.sym} 1180 10020 0 0 {name=l_XZI1_A lab=zb1}
-C {lab_pin.sym} 1260 10020 0 1 {name=l_XZI1_Y lab=z1}
-C {sky130_stdcells/nand3_1.sym} 1780 10020 0 0 {name=XU2 VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__}
-C {lab_pin.sym} 1720 9980 0 0 {name=l_XU2_A lab=P2}
-C {lab_pin.sym} 1720 10020 0 0 {name=l_XU2_B lab=N2}
-C {lab_pin.sym} 1720 10060 0 0 {name=l_XU2_C lab=PHA}
-C {lab_pin.sym} 1840 10020 0 1 {name=l_XU2_Y lab=upb2}
-C {sky130_stdcells/inv_1.sym} 100 10320 0 0 {name=XUI2 VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__}
-C {lab_pin.sym} 60 10320 0 0 {name=l_XUI2_A lab=upb2}
-C {lab_pin.sym} 140 10320 0 1 {name=l_XUI2_Y lab=up2}
-C {sky130_stdcells/nor3_1.sym} 660 10320 0 0 {name=XD2 VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__}
-C {lab_pin.sym} 600 10280 0 0 {name=l_XD2_A lab=P2}
-C {lab_pin.sym} 600 10320 0 0 {name=l_XD2_B lab=N2}
-C {lab_pin.sym} 600 10360 0 0 {name=l_XD2_C lab=PHAB}
-C {lab_pin.sym} 720 10320 0 1 {name=l_XD2_Y lab=dn2}
-C {sky130_stdcells/inv_1.sym} 1220 10320 0 0 {name=XDI2 VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__}
-C {lab_pin.sym} 1180 10320 0 0 {name=l_XDI2_A lab=dn2}
-C {lab_pin.sym} 1260 10320 0 1 {name=l_XDI2_Y lab=dnb2}
-C {sky130_stdcells/xor2_1.sym} 1780 10320 0 0 {name=XX2 VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__}
-C {lab_pin.sym} 1720 10300 0 0 {name=l_XX2_A lab=P2}
-C {lab_pin.sym} 1720 10340 0 0 {name=l_XX2_B lab=N2}
-C {lab_pin.sym} 1840 10320 0 1 {name=l_XX2_X lab=x2}
-C {sky130_stdcells/nand2_1.sym} 100 10620 0 0 {name=XZ2 VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__}
-C {lab_pin.sym} 40 10600 0 0 {name=l_XZ2_A lab=x2}
-C {lab_pin.sym} 40 10640 0 0 {name=l_XZ2_B lab=PHA}
-C {lab_pin.sym} 160 10620 0 1 {name=l_XZ2_Y lab=zb2}
-C {sky130_stdcells/inv_1.sym} 660 10620 0 0 {name=XZI2 VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__}
-C {lab_pin.sym} 620 10620 0 0 {name=l_XZI2_A lab=zb2}
-C {lab_pin.sym} 700 10620 0 1 {name=l_XZI2_Y lab=z2}
-C {sky130_stdcells/nand3_1.sym} 1220 10620 0 0 {name=XU3 VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__}
-C {lab_pin.sym} 1160 10580 0 0 {name=l_XU3_A lab=P3}
-C {lab_pin.sym} 1160 10620 0 0 {name=l_XU3_B lab=N3}
-C {lab_pin.sym} 1160 10660 0 0 {name=l_XU3_C lab=PHA}
-C {lab_pin.sym} 1280 10620 0 1 {name=l_XU3_Y lab=upb3}
-C {sky130_stdcells/inv_1.sym} 1780 10620 0 0 {name=XUI3 VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__}
-C {lab_pin.sym} 1740 10620 0 0 {name=l_XUI3_A lab=upb3}
-C {lab_pin.sym} 1820 10620 0 1 {name=l_XUI3_Y lab=up3}
-C {sky130_stdcells/nor3_1.sym} 100 10920 0 0 {name=XD3 VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__}
-C {lab_pin.sym} 40 10880 0 0 {name=l_XD3_A lab=P3}
-C {lab_pin.sym} 40 10920 0 0 {name=l_XD3_B lab=N3}
-C {lab_pin.sym} 40 10960 0 0 {name=l_XD3_C lab=PHAB}
-C {lab_pin.sym} 160 10920 0 1 {name=l_XD3_Y lab=dn3}
-C {sky130_stdcells/inv_1.sym} 660 10920 0 0 {name=XDI3 VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__}
-C {lab_pin.sym} 620 10920 0 0 {name=l_XDI3_A lab=dn3}
-C {lab_pin.sym} 700 10920 0 1 {name=l_XDI3_Y lab=dnb3}
-C {sky130_stdcells/xor2_1.sym} 1220 10920 0 0 {name=XX3 VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__}
-C {lab_pin.sym} 1160 10900 0 0 {name=l_XX3_A lab=P3}
-C {lab_pin.sym} 1160 10940 0 0 {name=l_XX3_B lab=N3}
-C {lab_pin.sym} 1280 10920 0 1 {name=l_XX3_X lab=x3}
-C {sky130_stdcells/nand2_1.sym} 1780 10920 0 0 {name=XZ3 VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__}
-C {lab_pin.sym} 1720 10900 0 0 {name=l_XZ3_A lab=x3}
-C {lab_pin.sym} 1720 10940 0 0 {name=l_XZ3_B lab=PHA}
-C {lab_pin.sym} 1840 10920 0 1 {name=l_XZ3_Y lab=zb3}
-C {sky130_stdcells/inv_1.sym} 100 11220 0 0 {name=XZI3 VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__}
-C {lab_pin.sym} 60 11220 0 0 {name=l_XZI3_A lab=zb3}
-C {lab_pin.sym} 140 11220 0 1 {name=l_XZI3_Y lab=z3}
-C {sky130_stdcells/nand3_1.sym} 660 11220 0 0 {name=XU4 VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__}
-C {lab_pin.sym} 600 11180 0 0 {name=l_XU4_A lab=P4}
-C {lab_pin.sym} 600 11220 0 0 {name=l_XU4_B lab=N4}
-C {lab_pin.sym} 600 11260 0 0 {name=l_XU4_C lab=PHA}
-C {lab_pin.sym} 720 11220 0 1 {name=l_XU4_Y lab=upb4}
-C {sky130_stdcells/inv_1.sym} 1220 11220 0 0 {name=XUI4 VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__}
-C {lab_pin.sym} 1180 11220 0 0 {name=l_XUI4_A lab=upb4}
-C {lab_pin.sym} 1260 11220 0 1 {name=l_XUI4_Y lab=up4}
-C {sky130_stdcells/nor3_1.sym} 1780 11220 0 0 {name=XD4 VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__}
-C {lab_pin.sym} 1720 11180 0 0 {name=l_XD4_A lab=P4}
-C {lab_pin.sym} 1720 11220 0 0 {name=l_XD4_B lab=N4}
-C {lab_pin.sym} 1720 11260 0 0 {name=l_XD4_C lab=PHAB}
-C {lab_pin.sym} 1840 11220 0 1 {name=l_XD4_Y lab=dn4}
-C {sky130_stdcells/inv_1.sym} 100 11520 0 0 {name=XDI4 VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__}
-C {lab_pin.sym} 60 11520 0 0 {name=l_XDI4_A lab=dn4}
-C {lab_pin.sym} 140 11520 0 1 {name=l_XDI4_Y lab=dnb4}
-C {sky130_stdcells/xor2_1.sym} 660 11520 0 0 {name=XX4 VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__}
-C {lab_pin.sym} 600 11500 0 0 {name=l_XX4_A lab=P4}
-C {lab_pin.sym} 600 11540 0 0 {name=l_XX4_B lab=N4}
-C {lab_pin.sym} 720 11520 0 1 {name=l_XX4_X lab=x4}
-C {sky130_stdcells/nand2_1.sym} 1220 11520 0 0 {name=XZ4 VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__}
-C {lab_pin.sym} 1160 11500 0 0 {name=l_XZ4_A lab=x4}
-C {lab_pin.sym} 1160 11540 0 0 {name=l_XZ4_B lab=PHA}
-C {lab_pin.sym} 1280 11520 0 1 {name=l_XZ4_Y lab=zb4}
-C {sky130_stdcells/inv_1.sym} 1780 11520 0 0 {name=XZI4 VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__}
-C {lab_pin.sym} 1740 11520 0 0 {name=l_XZI4_A lab=zb4}
-C {lab_pin.sym} 1820 11520 0 1 {name=l_XZI4_Y lab=z4}
-C {sky130_stdcells/nand3_1.sym} 100 11820 0 0 {name=XU5 VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__}
-C {lab_pin.sym} 40 11780 0 0 {name=l_XU5_A lab=P5}
-C {lab_pin.sym} 40 11820 0 0 {name=l_XU5_B lab=N5}
-C {lab_pin.sym} 40 11860 0 0 {name=l_XU5_C lab=PHA}
-C {lab_pin.sym} 160 11820 0 1 {name=l_XU5_Y lab=upb5}
-C {sky130_stdcells/inv_1.sym} 660 11820 0 0 {name=XUI5 VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__}
-C {lab_pin.sym} 620 11820 0 0 {name=l_XUI5_A lab=upb5}
-C {lab_pin.sym} 700 11820 0 1 {name=l_XUI5_Y lab=up5}
-C {sky130_stdcells/nor3_1.sym} 1220 11820 0 0 {name=XD5 VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__}
-C {lab_pin.sym} 1160 11780 0 0 {name=l_XD5_A lab=P5}
-C {lab_pin.sym} 1160 11820 0 0 {name=l_XD5_B lab=N5}
-C {lab_pin.sym} 1160 11860 0 0 {name=l_XD5_C lab=PHAB}
-C {lab_pin.sym} 1280 11820 0 1 {name=l_XD5_Y lab=dn5}
-C {sky130_stdcells/inv_1.sym} 1780 11820 0 0 {name=XDI5 VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__}
-C {lab_pin.sym} 1740 11820 0 0 {name=l_XDI5_A lab=dn5}
-C {lab_pin.sym} 1820 11820 0 1 {name=l_XDI5_Y lab=dnb5}
-C {sky130_stdcells/xor2_1.sym} 100 12120 0 0 {name=XX5 VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__}
-C {lab_pin.sym} 40 12100 0 0 {name=l_XX5_A lab=P5}
-C {lab_pin.sym} 40 12140 0 0 {name=l_XX5_B lab=N5}
-C {lab_pin.sym} 160 12120 0 1 {name=l_XX5_X lab=x5}
-C {sky130_stdcells/nand2_1.sym} 660 12120 0 0 {name=XZ5 VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__}
-C {lab_pin.sym} 600 12100 0 0 {name=l_XZ5_A lab=x5}
-C {lab_pin.sym} 600 12140 0 0 {name=l_XZ5_B lab=PHA}
-C {lab_pin.sym} 720 12120 0 1 {name=l_XZ5_Y lab=zb5}
-C {sky130_stdcells/inv_1.sym} 1220 12120 0 0 {name=XZI5 VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__}
-C {lab_pin.sym} 1180 12120 0 0 {name=l_XZI5_A lab=zb5}
-C {lab_pin.sym} 1260 12120 0 1 {name=l_XZI5_Y lab=z5}
-C {sky130_stdcells/nand3_1.sym} 1780 12120 0 0 {name=XU6 VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__}
-C {lab_pin.sym} 1720 12080 0 0 {name=l_XU6_A lab=P6}
-C {lab_pin.sym} 1720 12120 0 0 {name=l_XU6_B lab=N6}
-C {lab_pin.sym} 1720 12160 0 0 {name=l_XU6_C lab=PHA}
-C {lab_pin.sym} 1840 12120 0 1 {name=l_XU6_Y lab=upb6}
-C {sky130_stdcells/inv_1.sym} 100 12420 0 0 {name=XUI6 VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__}
-C {lab_pin.sym} 60 12420 0 0 {name=l_XUI6_A lab=upb6}
-C {lab_pin.sym} 140 12420 0 1 {name=l_XUI6_Y lab=up6}
-C {sky130_stdcells/nor3_1.sym} 660 12420 0 0 {name=XD6 VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__}
-C {lab_pin.sym} 600 12380 0 0 {name=l_XD6_A lab=P6}
-C {lab_pin.sym} 600 12420 0 0 {name=l_XD6_B lab=N6}
-C {lab_pin.sym} 600 12460 0 0 {name=l_XD6_C lab=PHAB}
-C {lab_pin.sym} 720 12420 0 1 {name=l_XD6_Y lab=dn6}
-C {sky130_stdcells/inv_1.sym} 1220 12420 0 0 {name=XDI6 VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__}
-C {lab_pin.sym} 1180 12420 0 0 {name=l_XDI6_A lab=dn6}
-C {lab_pin.sym} 1260 12420 0 1 {name=l_XDI6_Y lab=dnb6}
-C {sky130_stdcells/xor2_1.sym} 1780 12420 0 0 {name=XX6 VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__}
-C {lab_pin.sym} 1720 12400 0 0 {name=l_XX6_A lab=P6}
-C {lab_pin.sym} 1720 12440 0 0 {name=l_XX6_B lab=N6}
-C {lab_pin.sym} 1840 12420 0 1 {name=l_XX6_X lab=x6}
-C {sky130_stdcells/nand2_1.sym} 100 12720 0 0 {name=XZ6 VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__}
-C {lab_pin.sym} 40 12700 0 0 {name=l_XZ6_A lab=x6}
-C {lab_pin.sym} 40 12740 0 0 {name=l_XZ6_B lab=PHA}
-C {lab_pin.sym} 160 12720 0 1 {name=l_XZ6_Y lab=zb6}
-C {sky130_stdcells/inv_1.sym} 660 12720 0 0 {name=XZI6 VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__}
-C {lab_pin.sym} 620 12720 0 0 {name=l_XZI6_A lab=zb6}
-C {lab_pin.sym} 700 12720 0 1 {name=l_XZI6_Y lab=z6}
-C {sky130_stdcells/nand3_1.sym} 1220 12720 0 0 {name=XU7 VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__}
-C {lab_pin.sym} 1160 12680 0 0 {name=l_XU7_A lab=P7}
-C {lab_pin.sym} 1160 12720 0 0 {name=l_XU7_B lab=N7}
-C {lab_pin.sym} 1160 12760 0 0 {name=l_XU7_C lab=PHA}
-C {lab_pin.sym} 1280 12720 0 1 {name=l_XU7_Y lab=upb7}
-C {sky130_stdcells/inv_1.sym} 1780 12720 0 0 {name=XUI7 VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__}
-C {lab_pin.sym} 1740 12720 0 0 {name=l_XUI7_A lab=upb7}
-C {lab_pin.sym} 1820 12720 0 1 {name=l_XUI7_Y lab=up7}
-C {sky130_stdcells/nor3_1.sym} 100 13020 0 0 {name=XD7 VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__}
-C {lab_pin.sym} 40 12980 0 0 {name=l_XD7_A lab=P7}
-C {lab_pin.sym} 40 13020 0 0 {name=l_XD7_B lab=N7}
-C {lab_pin.sym} 40 13060 0 0 {name=l_XD7_C lab=PHAB}
-C {lab_pin.sym} 160 13020 0 1 {name=l_XD7_Y lab=dn7}
-C {sky130_stdcells/inv_1.sym} 660 13020 0 0 {name=XDI7 VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__}
-C {lab_pin.sym} 620 13020 0 0 {name=l_XDI7_A lab=dn7}
-C {lab_pin.sym} 700 13020 0 1 {name=l_XDI7_Y lab=dnb7}
-C {sky130_stdcells/xor2_1.sym} 1220 13020 0 0 {name=XX7 VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__}
-C {lab_pin.sym} 1160 13000 0 0 {name=l_XX7_A lab=P7}
-C {lab_pin.sym} 1160 13040 0 0 {name=l_XX7_B lab=N7}
-C {lab_pin.sym} 1280 13020 0 1 {name=l_XX7_X lab=x7}
-C {sky130_stdcells/nand2_1.sym} 1780 13020 0 0 {name=XZ7 VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__}
-C {lab_pin.sym} 1720 13000 0 0 {name=l_XZ7_A lab=x7}
-C {lab_pin.sym} 1720 13040 0 0 {name=l_XZ7_B lab=PHA}
-C {lab_pin.sym} 1840 13020 0 1 {name=l_XZ7_Y lab=zb7}
-C {sky130_stdcells/inv_1.sym} 100 13320 0 0 {name=XZI7 VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__}
-C {lab_pin.sym} 60 13320 0 0 {name=l_XZI7_A lab=zb7}
-C {lab_pin.sym} 140 13320 0 1 {name=l_XZI7_Y lab=z7}

@@ -14,8 +14,9 @@ C {iopin.sym} -300 240 0 0 {name=p6 lab=PHA}
 C {iopin.sym} -300 280 0 0 {name=p7 lab=PHAB}
 C {iopin.sym} -300 320 0 0 {name=p8 lab=PHR}
 C {iopin.sym} -300 360 0 0 {name=p9 lab=PHRB}
-C {iopin.sym} -300 400 0 0 {name=p10 lab=VDD}
-C {iopin.sym} -300 440 0 0 {name=p11 lab=VSS}
+C {iopin.sym} -300 400 0 0 {name=p10 lab=RST}
+C {iopin.sym} -300 440 0 0 {name=p11 lab=VDD}
+C {iopin.sym} -300 480 0 0 {name=p12 lab=VSS}
 T {bias} 0 0 0 0 0.4 0.4 {}
 C {sky130_fd_pr/nfet_01v8.sym} 100 80 0 0 {name=MB0 L=1 W=8 nf=2 mult=1 ad=1.16 as=2.32 pd=8.58 ps=17.16 nrd=0.03625 nrs=0.03625 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 120 50 0 1 {name=l_MB0_D lab=IBIAS}
@@ -322,3 +323,47 @@ C {lab_pin.sym} 680 5630 0 1 {name=l_MSH2_D lab=OUTP}
 C {lab_pin.sym} 640 5600 0 0 {name=l_MSH2_G lab=PHRB}
 C {lab_pin.sym} 680 5570 0 1 {name=l_MSH2_S lab=OUTN}
 C {lab_pin.sym} 680 5600 0 1 {name=l_MSH2_B lab=VDD}
+T {start-up precharge} 0 5900 0 0 0.4 0.4 {}
+C {sky130_fd_pr/nfet_01v8.sym} 100 5980 0 0 {name=MRI1 L=0.15 W=0.65 nf=1 mult=1 ad=0.1885 as=0.1885 pd=1.88 ps=1.88 nrd=0.446 nrs=0.446 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 120 5950 0 1 {name=l_MRI1_D lab=rstb}
+C {lab_pin.sym} 80 5980 0 0 {name=l_MRI1_G lab=RST}
+C {lab_pin.sym} 120 6010 0 1 {name=l_MRI1_S lab=VSS}
+C {lab_pin.sym} 120 5980 0 1 {name=l_MRI1_B lab=VSS}
+T {RST from a power-on reset, complement made here} 210 5970 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 660 5980 0 0 {name=MRI2 L=0.15 W=1 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 680 6010 0 1 {name=l_MRI2_D lab=rstb}
+C {lab_pin.sym} 640 5980 0 0 {name=l_MRI2_G lab=RST}
+C {lab_pin.sym} 680 5950 0 1 {name=l_MRI2_S lab=VDD}
+C {lab_pin.sym} 680 5980 0 1 {name=l_MRI2_B lab=VDD}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 100 6280 0 0 {name=MPO1 L=0.15 W=4 nf=1 mult=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 120 6250 0 1 {name=l_MPO1_D lab=OUTP}
+C {lab_pin.sym} 80 6280 0 0 {name=l_MPO1_G lab=RST}
+C {lab_pin.sym} 120 6310 0 1 {name=l_MPO1_S lab=VCM}
+C {lab_pin.sym} 120 6280 0 1 {name=l_MPO1_B lab=VSS}
+T {holds the outputs at VCM against the output stage while VDD ramps at ss_cold} 210 6270 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 660 6280 0 0 {name=MPO2 L=0.35 W=8 nf=1 mult=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 nrd=0.03625 nrs=0.03625 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 680 6310 0 1 {name=l_MPO2_D lab=OUTP}
+C {lab_pin.sym} 640 6280 0 0 {name=l_MPO2_G lab=rstb}
+C {lab_pin.sym} 680 6250 0 1 {name=l_MPO2_S lab=VCM}
+C {lab_pin.sym} 680 6280 0 1 {name=l_MPO2_B lab=VDD}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1220 6280 0 0 {name=MPO3 L=0.15 W=4 nf=1 mult=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 1240 6250 0 1 {name=l_MPO3_D lab=OUTN}
+C {lab_pin.sym} 1200 6280 0 0 {name=l_MPO3_G lab=RST}
+C {lab_pin.sym} 1240 6310 0 1 {name=l_MPO3_S lab=VCM}
+C {lab_pin.sym} 1240 6280 0 1 {name=l_MPO3_B lab=VSS}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1780 6280 0 0 {name=MPO4 L=0.35 W=8 nf=1 mult=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 nrd=0.03625 nrs=0.03625 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 1800 6310 0 1 {name=l_MPO4_D lab=OUTN}
+C {lab_pin.sym} 1760 6280 0 0 {name=l_MPO4_G lab=rstb}
+C {lab_pin.sym} 1800 6250 0 1 {name=l_MPO4_S lab=VCM}
+C {lab_pin.sym} 1800 6280 0 1 {name=l_MPO4_B lab=VDD}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 100 6580 0 0 {name=MRC1 L=0.15 W=4 nf=1 mult=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 120 6550 0 1 {name=l_MRC1_D lab=cmc}
+C {lab_pin.sym} 80 6580 0 0 {name=l_MRC1_G lab=RST}
+C {lab_pin.sym} 120 6610 0 1 {name=l_MRC1_S lab=bref}
+C {lab_pin.sym} 120 6580 0 1 {name=l_MRC1_B lab=VSS}
+T {keeps the 5.7 pF load gates on bref while VDD ramps, so the sense caps start at VCM - bref} 210 6570 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 660 6580 0 0 {name=MRC2 L=0.35 W=8 nf=1 mult=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 nrd=0.03625 nrs=0.03625 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 680 6610 0 1 {name=l_MRC2_D lab=cmc}
+C {lab_pin.sym} 640 6580 0 0 {name=l_MRC2_G lab=rstb}
+C {lab_pin.sym} 680 6550 0 1 {name=l_MRC2_S lab=bref}
+C {lab_pin.sym} 680 6580 0 1 {name=l_MRC2_B lab=VDD}

@@ -7,7 +7,7 @@ template="name=x1"
 V {}
 S {}
 E {}
-B 4 -80 -120 80 20 {}
+B 4 -80 -120 80 40 {}
 T {@symname} -60 -140 0 0 0.3 0.3 {}
 B 5 -102.5 -102.5 -97.5 -97.5 {name=INP dir=inout}
 L 4 -100 -100 -80.0 -100 {}
@@ -39,9 +39,12 @@ T {PHR} -75.0 -26 0 0 0.15 0.15 {}
 B 5 97.5 -22.5 102.5 -17.5 {name=PHRB dir=inout}
 L 4 100 -20 80.0 -20 {}
 T {PHRB} 75.0 -26 0 1 0.15 0.15 {}
-B 5 -102.5 -2.5 -97.5 2.5 {name=VDD dir=inout}
+B 5 -102.5 -2.5 -97.5 2.5 {name=RST dir=inout}
 L 4 -100 0 -80.0 0 {}
-T {VDD} -75.0 -6 0 0 0.15 0.15 {}
-B 5 97.5 -2.5 102.5 2.5 {name=VSS dir=inout}
+T {RST} -75.0 -6 0 0 0.15 0.15 {}
+B 5 97.5 -2.5 102.5 2.5 {name=VDD dir=inout}
 L 4 100 0 80.0 0 {}
-T {VSS} 75.0 -6 0 1 0.15 0.15 {}
+T {VDD} 75.0 -6 0 1 0.15 0.15 {}
+B 5 -102.5 17.5 -97.5 22.5 {name=VSS dir=inout}
+L 4 -100 20 -80.0 20 {}
+T {VSS} -75.0 14 0 0 0.15 0.15 {}

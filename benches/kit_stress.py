@@ -1,0 +1,81 @@
+#!/usr/bin/env python3
+"""The sha_sfdr stress run again, with every standard cell from its extracted layout.
+
+signoff simulates a kit cell nested in an own cell from the kit's SPICE, which has
+no junction areas. `make kit-stress` extracts the cells and runs this bench.
+"""
+
+import os
+import sys
+from pathlib import Path
+
+from stimulus import ROOT, simulate
+
+import sha_sfdr
+from adc import netlist, stress  # noqa: E402
+
+KIT = "sky130_fd_sc_hd__"
+EXTRACTED = ROOT / "build" / "kitcells"
+
+
+def fail(message):
+    print(f"kit_stress: {message}", file=sys.stderr)
+    sys.exit(1)
+
+
+def main():
+    environment = dict(os.environ)
+    folder = Path(environment["SIGNOFF_DIR"])
+    text = Path(environment["SIGNOFF_NETLIST"]).read_text()
+
+    # extracted standard cells in place of the kit's SPICE
+    kit_cells = sorted(name for name in netlist.parse_netlist(text).subcircuits if name.startswith(KIT))
+    if not kit_cells:
+        fail("the netlist holds no standard cell")
+    replacements = {}
+    for name in kit_cells:
+        path = EXTRACTED / f"{name}.spice"
+        if not path.exists():
+            fail(f"{path} is missing; make kit-stress extracts it")
+        replacements[name] = path.read_text()
+    cells = folder / "extracted_cells.spice"
+    cells.write_text(netlist.replace_subcircuits(text, replacements))
+    environment["SIGNOFF_NETLIST"] = str(cells)
+
+    # the stress deck of sha_sfdr
+    base = sha_sfdr.circuit(environment)
+    stop = sha_sfdr.FIRST_EDGE + sha_sfdr.STRESS_CYCLES * sha_sfdr.PERIOD
+    start = stop - sha_sfdr.STRESS_SAVED * sha_sfdr.PERIOD
+    waves = simulate(folder, "stress", base + f""".options method=gear
+.tran 0.5n {stop:.6g} {start:.6g} uic
+.save all
+.control
+run
+write stress.raw
+.endc
+.end
+""")
+
+    texts = [cells.read_text()] + [(ROOT / "spice" / name).read_text() for name in ("sha.spice", "stage.spice", "subadc.spice")]
+    parsed = netlist.parse_netlist(*texts, (folder / "stress.sp").read_text(), deck=False)
+    every = stress.device_stress(waves, netlist.mos_devices(parsed, opaque=["sky130_fd_pr__*"]), time=waves["time"])
+    for name in kit_cells:
+        del parsed.subcircuits[name]
+    own = {device.name for device in netlist.mos_devices(parsed, opaque=["sky130_fd_pr__*", f"{KIT}*"])}
+    kit = [result for result in every.devices if result.name not in own and result.kind == "thin"]
+    if not kit:
+        fail("no thin device of a standard cell was found in the run")
+
+    kit.sort(key=lambda result: -result.vmax)
+    for result in kit[:5]:
+        print(f"{result.name} {result.model.rsplit('__', 1)[-1]} {result.pair}: {result.vmax:.4f} V at {result.time * 1e9:.2f} ns")
+
+    highest = kit[0]
+    print(f"kit_vmax_v = {highest.vmax:.4f}")
+    print(f"kit_worst: {highest.name} {highest.pair} at {highest.time * 1e9:.2f} ns")
+    print(f"thin_vmax_v = {every.thin_vmax:.4f}")
+    print(f"kit_devices_checked = {len(kit)}")
+
+
+if __name__ == "__main__":
+    main()
