@@ -4,7 +4,7 @@ NETLISTS := $(patsubst %,build/netlist/%.spice,$(CELLS))
 CORNER ?= tt
 export TMPDIR := /tmp
 
-.PHONY: all setup netlists layout layout-png sim test check pending crossings clean
+.PHONY: all setup netlists layout layout-png sim test check pending crossings kit-stress clean
 
 all: netlists
 
@@ -64,6 +64,13 @@ crossings: setup netlists layout
 		> build/crossings.log 2>&1; status=$$?; cat build/crossings.log; \
 		$(PYTHON) benches/crossings_report.py build/crossings $(CROSSINGS) "$(CROSSING_BENCHES)" > runs/crossings.tmp \
 		&& mv runs/crossings.tmp runs/crossings.md && exit $$status
+
+# stress run with the standard cells from their extracted layout
+kit-stress: setup netlists
+	signoff extract signoff/adc.toml $$(cat build/netlist/*.spice spice/*.spice | grep -o 'sky130_fd_sc_hd__[a-z0-9_]*' | sort -u) \
+		--to build/kitcells --out build/signoff/kitcells
+	signoff sim signoff/adc.toml kit_stress --corner $(CORNER) --out build/signoff/kit_stress | tee build/kit_stress.log
+	@grep -q "kit_vmax_v" build/kit_stress.log || { echo "the kit stress run printed no figure"; exit 1; }
 
 clean:
 	rm -rf build

@@ -28,7 +28,9 @@ AMPLITUDE = 0.25
 STAGE_BITS = [f"s{stage}{side}{index}" for stage in (1, 2) for side in "pn" for index in range(1, 8)]
 FLASH_BITS = [f"b{index}" for index in range(1, 16)]
 OTA_OUTPUTS = {"sha": ("shp", "shn", False), "mdac1": ("r1p", "r1n", True), "mdac2": ("r2p", "r2n", False)}
+# the front end is simulated from its extracted layout, which is flat: XBP/TOP is the net xbp_top
 BOOST_CAPS = ["xadc.xsha.xfe.xbp", "xadc.xsha.xfe.xbn"]
+PRECHARGE_MARGIN = 1e-9
 LIBERTY = {"tt": "tt_025C_1v80", "ss": "ss_n40C_1v60", "ff": "ff_100C_1v95"}
 OPTIONS = ".options reltol=1e-3 klu"
 STEP = "4n"
@@ -42,7 +44,7 @@ def deck(environment):
     saves = [f"v({name})" for name in STAGE_BITS + FLASH_BITS + ["clk"]]
     saves += [f"v(xadc.{node})" for pair in OTA_OUTPUTS.values() for node in pair[:2]]
     saves += [f"v(xadc.{node})" for node in ("ph1", "ph2", "ph1e", "ph2e", "ck1", "ck2")]
-    saves += [f"v({cap}.{plate})" for cap in BOOST_CAPS for plate in ("top", "bot")]
+    saves += [f"v({cap}_{plate})" for cap in BOOST_CAPS for plate in ("top", "bot")]
     saves += [f"i({source})" for source in ("vsupply", "vrefp", "vrefn", "vcm", "vcmi")]
     return f"""* converter at {environment['SIGNOFF_CORNER']}
 .include {environment['SIGNOFF_HEADER']}
@@ -50,7 +52,7 @@ def deck(environment):
 .include {ROOT}/spice/adc.spice
 {sources(vdd, RAMP, FIRST_EDGE, 3)}
 {sine(AMPLITUDE, frequency)}
-xadc inp inn clk refp refn cm cmi ibias1 ibias2 ibias3 {ports} vdd 0 adc
+xadc inp inn clk refp refn cm cmi ibias1 ibias2 ibias3 rst {ports} vdd 0 adc
 
 * correction logic registers: FLASH1 and FLASH3 on the falling edge, FLASH2 on the rising edge
 {kit_cells([REGISTER, REGISTER_CLOCK])}
@@ -131,9 +133,15 @@ def startup(waves, rising, falling, vdd):
         common = (np.interp(ends, clock_time, waves[f"v(xadc.{plus})"]) + np.interp(ends, clock_time, waves[f"v(xadc.{minus})"])) / 2
         good = np.abs(common - VCM) <= 0.010
         settled.append(first_settled(good, ends))
+
+    # each boost cap just before PH1 ends its precharge, where its charge no longer depends on the input
+    ends = codes.clock_edges(clock_time, waves["v(xadc.ph1)"], vdd, rising=True) - PRECHARGE_MARGIN
+    if ends.size < SAMPLES:
+        raise ValueError(f"the run holds {ends.size} precharge phases, fewer than {SAMPLES}")
     for cap in BOOST_CAPS:
-        ends = np.asarray(rising[1:]) - 2e-9
-        charge = np.interp(ends, clock_time, waves[f"v({cap}.top)"]) - np.interp(ends, clock_time, waves[f"v({cap}.bot)"])
+        charge = np.interp(ends, clock_time, waves[f"v({cap}_top)"]) - np.interp(ends, clock_time, waves[f"v({cap}_bot)"])
+        if not np.all(np.isfinite(charge)):
+            raise ValueError(f"boost cap {cap} has a non-finite charge")
         final = np.median(charge[-SAMPLES:])
         good = np.abs(charge - final) <= 0.01 * abs(final)
         settled.append(first_settled(good, ends))
