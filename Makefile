@@ -39,7 +39,7 @@ doc/sha_frontend.png: build/layout/sha_frontend.gds layout/png.py
 	klayout -zz -rd gds=$< -rd png=$@ -r layout/png.py
 
 # whole converter at one corner, codes and SNDR
-sim: setup netlists
+sim: setup netlists layout
 	signoff sim signoff/adc.toml converter --corner $(CORNER) --out build/signoff/sim | tee build/sim.log
 	@test -s build/signoff/sim/spec/converter/$(CORNER)/codes.txt || { echo "the converter gave no codes"; exit 1; }
 	@echo "codes at $(CORNER):"; tr '\n' ' ' < build/signoff/sim/spec/converter/$(CORNER)/codes.txt; echo
@@ -49,6 +49,7 @@ test: setup netlists layout
 	$(PYTHON) -m pytest -q tests
 
 check: netlists layout
+	signoff run signoff/frontend.toml
 	signoff run signoff/adc.toml
 
 pending:

@@ -149,6 +149,47 @@ kicked by the PH1 and PH1B edges. With VCMI at 0.5 V the top plate dips 50 mV
 below VSS when the flip switches close, and MTPP and MTNP then see 2.03 V at
 1.98 V supply.
 
+Front-end layout
+----------------
+
+``sha_frontend`` is drawn by ``layout/sha_frontend.tcl`` from the kit's Magic
+device generators and measures 205 x 136 um (27,880 um2, from signoff's
+``sha_frontend.area_um2``). The two bootstrap switches sit on the left, the P
+switch above the centre line and the N switch its mirror image below it, so
+both signal paths see the same wiring. Each thick sampler sits in its own
+p-well over deep n-well inside three rings: its own p+ ring on the input,
+which is its body, the n-well isolation ring on VDD over the edge of the deep
+n-well, and an outer p+ ring on VSS. The boost capacitor, four 30 um MIM units,
+covers the sampler and the boost devices. These stand in one row between two
+groups of metal2 tracks, gates below and drains and sources above, with the
+thin devices, the thick ones and the n-well on the boosted top plate kept apart
+at the kit's 5 V spacings.
+
+The inputs enter from the left on metal2, and the bottom-plate nets leave to
+the right into the sampling capacitor array. It holds 2 x 4 units of 12.1 um
+(0.30 pF) in ABBA over BAAB, with a ring of 16 grounded dummies. Each unit
+connects only to the plate lines in the channel beside it, bottom plates on
+metal3 with the top plates on metal4 over them, so no plate line crosses
+another, and each side has two units in each row. The top-plate switches
+(PH1E) and flip switches (PH2) stand in a column on the right beside the clock,
+VCMI and supply spines, and TOPP, TOPN, OUTP and OUTN leave at the right edge.
+Every port is labelled on metal in the top cell.
+
+.. figure:: sha_frontend.png
+
+   The drawn front end, made from the GDS by ``make layout-png``
+   (``layout/png.py``).
+
+``signoff/frontend.toml`` checks the drawing on its own: DRC with the kit's
+KLayout deck and Magic's full rules, LVS against the schematic, and the sampling
+switch on-resistance and its spread on the extracted netlist. In
+``signoff/adc.toml`` the front end is simulated from its extracted layout with
+coupling capacitance, so ``sha_sfdr``, the device-voltage row and the converter
+see the drawn front end. The extraction shows 343 fF from top to bottom plate of
+each boost capacitor beside its 7.2 pF, and 77 fF between the top and bottom
+plate lines of each sampling capacitor, which flips with it and adds no gain
+error. The P and N values agree within 0.3%.
+
 Amplifier
 ---------
 
@@ -176,6 +217,13 @@ replica output sits at VCM, and that load gate is ``bref``.
 While PHR is high the output short switch ties OUTP to OUTN, so every hold or
 amplify step starts from VCM (no memory of the previous residue).
 
+During power-up the RST input holds OUTP and OUTN at VCM and the control node
+at ``bref`` through low-Vt transmission gates (4 um NMOS, 8 um PMOS), so the
+sense and refresh capacitors start with the charge that the loop settles to.
+RST comes from a power-on reset that follows the supply and is released 150 ns
+after the supply is up, between clock phases. Without it the common modes
+started about 0.54 V low and the converter took 10 cycles to start.
+
 .. list-table::
    :header-rows: 1
 
@@ -193,6 +241,8 @@ amplify step starts from VCM (no memory of the previous residue).
      - active phase (SHA hold, MDAC amplify) and its complement
    * - PHR, PHRB
      - reset phase (the stage samples) and its complement
+   * - RST
+     - power-on reset, active high
 
 Flash comparator and ladder
 ---------------------------
@@ -206,8 +256,15 @@ the outermost taps, and a common-mode gap between the signal and the ladder
 moves the threshold only through the small gm difference of the two pairs. The
 tails are mirrored from a diode fed by a res_high_po from VDD. The preamplifier
 keeps the latch kickback off the ladder and the signal, and divides the latch
-offset by its gain. Inverter buffers drive a NOR set-reset latch, which holds
-the decision while CLK is low.
+offset by its gain. A res_high_po between the two preamplifier outputs keeps an
+output far from balance 0.25 V under VDD, so the rising latch reset cannot
+couple it past VDD through the latch input devices. The latch input drains have
+no reset devices of their own and precharge through the cross-coupled pair.
+
+Inverter buffers drive the set-reset latch, which holds the decision while CLK
+is low. It is a pair of minimum cross-coupled inverters, overridden by one NMOS
+pull-down on each output (MS, MC). It has no series stack, so no inner node can
+be kicked past a rail, and every device carries its junction areas.
 
 This departs from the plan, which put the signal and reference pairs straight
 into the StrongARM. The plain StrongARM with degenerated inputs kicked the
@@ -230,8 +287,11 @@ is flipped to the output and units 1 to 7 go to VREFP, VCM or VREFN as the
 decoder says. Each unit's top plate faces the summing node, so the larger
 bottom-plate parasitic sits on the driven side.
 
-The decoder is made of sky130_fd_sc_hd cells and uses exactly the function of
-the correction logic: unit i goes to +VR/2 (VREFP on the P side, VREFN on the N
+Each DAC unit has its own ``dac_decoder`` cell, placed by the stage level in
+``spice/stage.spice`` so that both MDACs use the same leaf cell. The decoder is
+made of own gates with junction areas on every device, and its series stacks
+are ordered so that no inner node is left floating under a falling input. It
+uses exactly the function of the correction logic: unit i goes to +VR/2 (VREFP on the P side, VREFN on the N
 side) when P_i and N_i are both set, to -VR/2 when neither is set, and to VCM
 otherwise. Every decoder output is gated by PHA, so all DAC switches are open
 while the stage samples. VREFP passes through a low-Vt PMOS, VREFN through a

@@ -218,3 +218,84 @@ cover it.
        at VCM by a small amplifier.
      - ``ota_settling`` (``cm_error_mv``, ``startup_cycles``), ``converter``
        (``startup_cycles``).
+
+Second round
+------------
+
+A second review read the specification, the updated plan and the blocks that
+changed after the first complete circuit (the preamplified comparator, the
+replica-referenced CMFB, the clock generator, the capture edges of the
+correction logic and the converter bench). Its CPU figures were checked on the
+first 15 cycles of the converter at tt with a ``.tran`` step of 0.5 ns and of
+2 ns.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 8 34 26 26
+
+   * - Case
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - S1
+     - serious
+     - The model has no sampling instant. The transistors sample when PH1E
+       opens the top plates, 0.25 to 0.6 ns after the CLK edge, which is worth
+       2.7 to 6 LSB rms on the 4.84 MHz input against the 1 LSB agreement
+       limit.
+     - The sampling instant at each corner becomes a model parameter measured
+       on the transistors, and the converter bench feeds the model the input
+       at those instants. Not built yet: it comes with the model.
+     - ``model_agreement`` at every corner, once the model is built.
+   * - S2
+     - serious
+     - The start-up rule was wrong. With the load-gate capacitance on the
+       CMFB control node each refresh leaves 0.45 of the error, so the
+       converter took 10 cycles against 8.
+     - Each OTA holds its outputs at VCM and its CMFB control node at
+       ``bref`` while a power-on reset is high. The reset follows the supply
+       ramp and is released 150 ns after it, so every loop starts from the
+       charge that it settles to.
+     - ``converter_startup`` at every corner.
+   * - S3
+     - serious
+     - CI took 58 minutes on 8 cores, and its runs summed to about 300 CPU
+       minutes. On a 2-core machine that is about 150 minutes, over CI's
+       120-minute limit.
+     - CPU_FIX
+     - ``runs/cpu.md`` and the CI time in ``runs/ci.md``. The model's
+       characterisation budget is met with the model.
+   * - S4
+     - serious
+     - The drawn front end could not pass LVS with the well diode in the
+       schematic, and that diode was an n+ to p-well junction with 3.5 times
+       the capacitance of the real one.
+     - The p-well to deep n-well junction left the cell for ``spice/sha.spice``
+       as the kit's pw2dn junction with the drawn well area.
+     - LVS in ``signoff/frontend.toml``, ``sha_sfdr`` on the extracted front
+       end.
+   * - S5
+     - minor
+     - No bench showed the stability of the amplifier that holds the CMFB
+       replica at VCM.
+     - The ``loops`` bench opens the replica loop at the gate of MRA1 in a
+       copy of the cell and prints ``pm_cmref_deg``, the worse margin with the
+       refresh switches open and closed. The amplifier needed no change.
+     - ``cmfb_reference_phase_margin`` (``loops``) at every corner.
+   * - S6
+     - serious
+     - The kit's standard-cell netlists carry no junction areas, so stack
+       nodes of the comparator's set-reset latch, the DAC decoder and the
+       clock generator swung past the rails and failed the device-voltage row
+       on a modelling error.
+     - VOLTAGE_FIX
+     - ``thin_device_voltage`` at every corner.
+   * - S7
+     - minor
+     - The FLASH1 decision window at ss_cold held by about 0.2 ns.
+     - The comparator clocks rise faster (CK2 on a clkbuf_16, CK1 on a
+       clkbuf_8), and the time from the last FLASH1 output to the start of
+       MDAC1's amplify phase is a project row with a 0.3 ns floor.
+     - Project row ``flash1_before_amplify`` (``converter``) at every corner,
+       and the crossings in ``runs/crossings.md``.

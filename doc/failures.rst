@@ -14,6 +14,28 @@ Non-overlap of 0.77 ns at ff_hot
    give 1.02 ns at ff_hot, 1.32 ns at tt and 2.31 ns at ss_cold (standalone run
    with 1 pF on each phase).
 
+Non-overlap of 0.70 ns at ff_hot under the converter's loads
+   Two clkdlybuf4s50 in each feedback path gave 1.02 ns at ff_hot with 1 pF
+   on every phase, but in the converter PH1 and PH2 carry about 0.2 pF and
+   PH1B and PH2B about 0.7 pF, and the loaded phases crossed VDD/2 later. The
+   converter read 0.70 ns. Four clkdlybuf4s50 in each path, fed back from the
+   loaded late phase, and drivers sized to their measured gate loads give
+   1.43 ns at ff_hot in the converter.
+
+Comparator clocks too slow at ss_cold
+   With CK2 on a clkbuf_8 and CK1 on a clkbuf_4 both clocks rose in 0.86 to
+   0.90 ns at ss_cold. FLASH1 comparators at the outer thresholds missed
+   inputs 50 mV past their threshold, MDAC1 residues reached 0.69 V and the
+   converter read 35.6 dB. CK2 is driven by a clkbuf_16 and CK1 by a clkbuf_8,
+   and both rise in 0.45 to 0.47 ns.
+
+Early phases without wire loads
+   PH2E carried only about 20 fF of gate load, so it rose from 0 to 1.6 V
+   between two time points 150 ps apart, and the measured non-overlap moved by
+   up to 0.16 ns between cycles and between step settings. PH1E and PH1EB now
+   carry 60 fF and PH2E and PH2EB 40 fF of estimated wire load, as the other
+   phases do.
+
 Bootstrap switch and SHA front end
 ----------------------------------
 
@@ -23,6 +45,16 @@ Deep n-well diode stops the transient
    "timestep too small" at a well area of a few um2. The wrapper
    ``diode_pw2nd_05v5_esd``, which holds the same junction without that
    resistance, models the sampler's p-well.
+
+Drawn well junction as a negative resistance
+   Once the well was drawn, its junction moved to the p-well to deep n-well
+   card of the combined library (``diode_pw2dn``). Its series resistance of
+   900e-12 becomes a near-short under the library's scale option, so reverse
+   biased the junction acted as about -42 kohm to ground, and forward biased
+   during the supply ramp it stopped ngspice with "timestep too small". The
+   kit's ``diode_pw2dn_noresistor`` card holds the same junction without the
+   resistance, and ``spice/well_junction.spice`` gives it the combined
+   library's corner factors, so both give 84.9 fF at tt for the drawn well.
 
 Bottom plate driven below VSS
    The falling PH1B edge at the start of tracking pulled the floating boost
@@ -45,6 +77,26 @@ On-resistance of 44 ohm at slow-hot, low supply
 Top-plate and flip switches too weak at ss_cold
    The first size gave 570 ohm. NMOS 40 um and PMOS 80 um give 285 ohm at
    0.9 V at ss_cold.
+
+Front-end layout
+----------------
+
+Stale Magic views in a new drawing
+   Magic's ``load`` reads a cell's .mag from the working folder when one
+   exists, so the paint of an earlier, broken run came back and showed as DRC
+   errors far from anything drawn. The script deletes the old views in its
+   output folder before it draws.
+
+Devices placed away from their coordinates
+   The kit's generators place a new cell by the corner of its bounding box,
+   and moving the instance afterwards went three times the distance. Each
+   device is now generated, deleted and placed again by its own origin with
+   ``getcell``.
+
+Boost capacitor contact too close to a MIM plate
+   A metal3 island for the top-plate via in the 3 um gap between boost
+   capacitor units came 0.8 um from the MIM top plates, against 1.34 um asked
+   by Magic's rules. The island is 0.68 um wide in the middle of the gap.
 
 OTA
 ---
@@ -116,6 +168,24 @@ Latch slowed by its wire loads
    3 fF on the preamplifier outputs and 1 fF on the latch nodes, which fit a
    compact cell.
 
+Preamplifier outputs lifted past VDD by the latch reset
+   The preamplifier outputs sit near VDD when far from balance, and the
+   rising latch reset coupled through the gate-drain capacitance of the latch
+   input pair and lifted them 0.46 V above VDD at ff_hot (2.44 V from drain to
+   body of a preamplifier input device). A resistor between the preamplifier
+   outputs keeps an output far from balance 0.25 V under VDD, the latch input
+   drains lost their own reset devices and precharge through the cross-coupled
+   pair, and the reset devices are narrow.
+
+Standard-cell stacks kicked past the rails
+   The kit's standard-cell SPICE carries no junction areas, so the node
+   between two series devices (the NOR2 of the set-reset latch, the NAND3 of
+   the MDAC decoder) had only overlap capacitance and was pushed 0.6 to 0.8 V
+   past a rail when its stack turned off (2.6 V at tt). The set-reset latch is
+   now an own gate with no series stack, and the DAC decoder an own cell whose
+   stacks are ordered so that no inner node floats under a falling input, both
+   with junction areas on every device.
+
 OTA common mode
 ---------------
 
@@ -139,6 +209,24 @@ Slow common-mode start-up
    The 5.7 pF gate of the output loads let the error fall by only 0.64 a cycle.
    Doubling the refresh capacitor gives 2 to 5 cycles.
 
+Common-mode start-up after the supply ramp
+   No OTA refreshed its CMFB while the supply ramped, so the output common
+   modes started about 0.54 V below VCM and fell by about 0.45 a cycle. The
+   converter took 10 cycles to start, against 8. Each OTA now holds OUTP and
+   OUTN at VCM and its control node at ``bref`` while a power-on reset is
+   high, so the sense and refresh capacitors start with the charge that the
+   loop settles to. The converter starts in 2 to 2.5 cycles.
+
+Reset released inside an amplify phase
+   Released at 0.58 us, before the first clock edge, the power-on reset fell
+   inside MDAC2's amplify phase at ss_cold, and MDAC2 started 150 mV off. It is
+   released at 0.65 us, and every OTA starts within 14 mV of VCM.
+
+Precharge switches too weak at ss_cold
+   Precharge switches of 2 um (NMOS) and 4 um (PMOS) left the outputs 0.5 V low
+   at ss_cold, where the 5.7 pF gate of the output loads is dragged up with the
+   supply. They are 4 um and 8 um wide.
+
 Converter and benches
 ---------------------
 
@@ -157,34 +245,42 @@ Converter bench over its run limit
    trapezoidal integration with a relative tolerance of 1e-3 and the KLU
    solver.
 
-Open failures
--------------
+Command benches read the netlist for three minutes
+   The command benches ran ngspice in their own folders without signoff's
+   ``.spiceinit``, so ngspice had no compatibility mode and took 175 s to read
+   the converter netlist against 12 s. ``benches/stimulus.py`` writes the same
+   settings into each run folder.
 
-Thin devices above 2.05 V in the SHA spectrum run
-   The ``sha_sfdr`` stress run (SHA, stage 1 and the clock generator, every
-   node saved over six cycles) shows two causes. The kit's standard-cell SPICE
-   gives no junction areas, so the inner node of a series stack (the PMOS pair
-   of a NOR2 in the comparator latch, the NMOS stack of a NAND3 in the MDAC
-   decoder) has almost no capacitance and is pushed 0.6 to 0.8 V past a rail
-   when the stack turns off (2.6 V at tt). In the project's own cells, the
-   latch reset of each comparator couples through the gate-drain capacitance
-   of the latch input pair onto the preamplifier outputs, which sit near VDD
-   when the preamplifier is far from balance, and lifts them 0.46 V above VDD
-   at ff_hot (2.44 V from drain to body of a preamplifier input device). Both
-   are open. The fixes in view are to simulate the standard cells from their
-   extracted layout, and to hold the preamplifier outputs during the latch
-   reset (more capacitance there, or a slower reset edge).
+Second OpenMP thread
+   ngspice starts two threads for device evaluation by default, which took 8%
+   more CPU on the first 0.8 us of the converter. Every deck sets
+   ``num_threads=1``.
 
-Non-overlap under the real loads
-   In the converter run the non-overlap is 0.93 ns at tt and 0.70 ns at
-   ff_hot, against 1.32 ns and 1.02 ns in the standalone run with 1 pF loads.
-   The phases drive more than that, and the 50% crossing of the loaded phase
-   arrives later. Open: the feedback must be taken after the final drivers
-   with more delay, or the budget checked at the switches' thresholds.
+Replica amplifier loop not measured
+   The amplifier that holds the CMFB replica at VCM closes its loop inside the
+   ``ota`` cell, so no deck could insert an injection source. The ``loops``
+   bench copies the cell from the run's netlist with the gate of MRA1 on its
+   own port and opens the loop there.
 
-Common-mode start-up after the supply ramp
-   The bench clock starts one cycle after the 0.5 us supply ramp, so no OTA
-   refreshes its CMFB during the ramp and the output common modes start about
-   0.54 V low. They then fall by about 0.45 a cycle, and the last one is within
-   10 mV of VCM about 9 cycles after the ramp at tt, against 8. Open: precharge
-   the sense capacitors during the ramp, or keep the refresh running.
+OTA swing read at the end of its sweep
+   The DC sweep stopped at 0.504 V per side while the gain was still above
+   72 dB, and ``swing_v`` printed its last point at every corner. The sweep now
+   runs to 0.9 V per side, and the bench fails if the gain never falls under
+   72 dB.
+
+Supply missing from a control section
+   ngspice puts no ``.param`` values into control lines, so ``{vdd}`` there
+   altered the phase sources to nothing. ``benches/loops.py`` writes the supply
+   in as a number.
+
+Repeated times in the residue stimulus
+   The residue inputs were written with four significant digits, so a step and
+   its start came out at the same time and ngspice warned of non-increasing PWL
+   points. The times carry seven digits, and a point is written only where the
+   level changes.
+
+Boost capacitors probed through a hierarchy that the layout does not have
+   Once the front end was simulated from its extracted layout, the converter
+   bench still saved ``xbp.top`` and ``xbn.top``, and every converter run
+   stopped on a missing vector. The extracted cell is flat and names those
+   nets ``xbp_top`` and ``xbn_top``, which the bench now saves.
