@@ -149,3 +149,34 @@ def clock_edges(time, clock, vdd, rising=True):
         raise ValueError(f"clock has no {'rising' if rising else 'falling'} edge")
     fraction = level[crossing] / (level[crossing] - level[crossing + 1])
     return time[crossing] + fraction * (time[crossing + 1] - time[crossing])
+
+
+def settled_before(time, bits, starts, deadlines, vdd, reach=20e-9):
+    """Smallest time from the last bit change after each start edge to the next deadline edge.
+
+    A bit change is any vdd/2 crossing of a bit from the start edge to reach past the deadline,
+    so a bit that changes after the deadline gives a negative margin. A start edge with no
+    deadline after it is passed over.
+    """
+    time = _check_axis(time)
+    toggles = []
+    for bit in bits:
+        for rising in (True, False):
+            try:
+                toggles.append(clock_edges(time, bit, vdd, rising=rising))
+            except ValueError as error:
+                if "has no" not in str(error):
+                    raise
+    toggles = np.concatenate(toggles) if toggles else np.array([])
+
+    deadlines = np.asarray(deadlines, dtype=float)
+    margins = []
+    for start in np.asarray(starts, dtype=float):
+        later = deadlines[deadlines > start]
+        if not later.size:
+            continue
+        changes = [start, *toggles[(toggles > start) & (toggles < later[0] + reach)]]
+        margins.append(later[0] - max(changes))
+    if not margins:
+        raise ValueError("no start edge has a deadline after it")
+    return min(margins)

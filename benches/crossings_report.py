@@ -11,9 +11,8 @@ BLOCKS = {
     "loops": "ota",
     "comparator_offset": "comparator",
     "subadc_thresholds": "ladder, comparator",
-    "mdac1_residue": "mdac1 with its DAC decoder",
+    "mdac1_residue": "mdac1 with its DAC decoder, FLASH1 timing against clockgen",
     "sha_sfdr": "sha_frontend",
-    "converter": "clockgen, mdac2, the whole converter",
 }
 
 

@@ -3,11 +3,11 @@
 
 from pathlib import Path
 
-from stimulus import registers
+from stimulus import PERIOD, sources
 
-PERIOD = 100e-9
-FIRST_EDGE = 0.3e-6
-WARM_CYCLES = 8
+RAMP = 0.5e-6
+FIRST_EDGE = 0.6e-6
+WARM_CYCLES = 3
 VR = 0.512
 INSIDE = 0.005
 EXTREME = 0.5
@@ -37,8 +37,15 @@ def test_order():
 
 
 def sequence():
+    """The test order after its own last inputs, which cover the start-up.
+
+    The order ends at one extreme and starts at the other, so the first input that
+    is read follows one from the opposite end and no cycle holds a reset input alone.
+    """
     order = test_order()
-    return [-EXTREME if order[0] > 0 else EXTREME] * WARM_CYCLES + order
+    if order[-1] * order[0] >= 0:
+        raise ValueError("the test order does not end at the opposite extreme of its start")
+    return order[-WARM_CYCLES:] + order
 
 
 def wrapped(items):
@@ -63,29 +70,11 @@ def deck():
         previous = level
     stop = FIRST_EDGE + (len(levels) + 1) * PERIOD + 5e-9
     first = [f"{side}{index}" for side in "pn" for index in range(1, 8)]
-    second = [f"{side}{index}" for side in "qm" for index in range(1, 8)]
     bits = " ".join(f"v({name})" for name in first)
     return f"""mdac1 residue at the end of the amplify phase, every sub-range after the opposite end of the range
 .include ../spice/stage.spice
 .include ../spice/subadc.spice
-
-vsupply vdd 0 pwl(0 0 100n {{vdd}})
-ibias1 vdd ibias1 pwl(0 0 100n 40u)
-ibias2 vdd ibias2 pwl(0 0 100n 40u)
-
-* references through their source resistance
-vrefp refp_source 0 1.156
-vrefn refn_source 0 0.644
-vcm cm_source 0 0.9
-vcmi cmi_source 0 0.6
-rrefp refp_source refp 5
-rrefn refn_source refn 5
-rcm cm_source cm 5
-rcmi cmi_source cmi 5
-
-* clock, 200 ps edges through 50 ohm
-vclock clock_source 0 pulse(0 {{vdd}} {FIRST_EDGE - 100e-12:.4g} 200p 200p 49.8n 100n)
-rclock clock_source clk 50
+{sources("{vdd}", RAMP, FIRST_EDGE, 2)}
 xclk clk ph1 ph1b ph1e ph1eb ph2 ph2b ph2e ph2eb ck1 ck2 vdd 0 clockgen
 
 * written by benches/residue_inputs.py: two inputs {INSIDE * 1e3:g} mV inside the edges of every
@@ -97,21 +86,19 @@ rinn inn_source inn 50
 
 * stage 1 under test, loaded by stage 2 (MDAC2 and FLASH2)
 xs1 inp inn r1p r1n refp refn cm cmi ibias1 ck2 p1 p2 p3 p4 p5 p6 p7 n1 n2 n3 n4 n5 n6 n7
-+ ph2 ph2b ph2e ph2eb ph1 ph1b 0 vdd 0 stage1
++ ph2 ph2b ph2e ph2eb ph1 ph1b rst vdd 0 stage1
 xs2 r1p r1n r2p r2n refp refn cm cmi ibias2 ck1 q1 q2 q3 q4 q5 q6 q7 m1 m2 m3 m4 m5 m6 m7
-+ ph1 ph1b ph1e ph1eb ph2 ph2b 0 vdd 0 stage2
++ ph1 ph1b ph1e ph1eb ph2 ph2b rst vdd 0 stage2
 
 * FLASH3 input load on stage 2
 xloadp r2p 0 sky130_fd_pr__cap_mim_m3_1 W=8.5 L=8.5 MF=1 m=1
 xloadn r2n 0 sky130_fd_pr__cap_mim_m3_1 W=8.5 L=8.5 MF=1 m=1
 
-* correction logic registers: FLASH1 on the falling edge, FLASH2 on the rising edge
-{registers(first, "falling")}
-{registers(second, "rising")}
+* the correction logic registers load only the flash outputs and moved no figure here, so they are left out
 
 {OPTIONS}
 .tran {STEP} {stop:.4g} uic
-.save v(clk) v(inp) v(inn) v(r1p) v(r1n) v(refp) v(refn) {bits}
+.save v(clk) v(ph1) v(ph2e) v(inp) v(inn) v(r1p) v(r1n) v(refp) v(refn) {bits}
 .control
 set num_threads=1
 run

@@ -11,7 +11,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 
 from adc import codes, raw, residue  # noqa: E402
-from residue_inputs import WARM_CYCLES, sequence  # noqa: E402
+from residue_inputs import PERIOD, WARM_CYCLES, sequence  # noqa: E402
 
 # the residue is read this long before the clock falls, at the end of PH1
 BEFORE_FALL = 0.2e-9
@@ -23,6 +23,17 @@ REFERENCE_WINDOW = 5e-9
 def window_mean(time, signal, end, width):
     grid = np.linspace(end - width, end, 201)
     return float(np.mean(np.interp(grid, time, signal)))
+
+
+def flash1_before_amplify(waves, vdd, first, last):
+    """Time from the last FLASH1 bit change after PH2E falls to the start of the MDAC1 amplify phase."""
+    time = waves["time"]
+    starts = codes.clock_edges(time, waves["v(ph2e)"], vdd, rising=False)
+    deadlines = codes.clock_edges(time, waves["v(ph1)"], vdd, rising=True)
+    starts = starts[(starts > first) & (starts < last)]
+    deadlines = deadlines[(deadlines > first) & (deadlines < last)]
+    bits = [waves[f"v({side}{index})"] for side in "pn" for index in range(1, 8)]
+    return codes.settled_before(time, bits, starts, deadlines, vdd)
 
 
 def main():
@@ -58,6 +69,11 @@ def main():
     print(f"vr_mv = {np.mean(references) * 1e3:.3f}")
     print(f"error_mv = {worst.error * 1e3:.3f}")
     print(f"worst_input_mv = {worst.vin * 1e3:.2f}")
+
+    # the decisions on the inputs that are read, from the edge that samples the first to the one after the last
+    first = rising[WARM_CYCLES + 1] - PERIOD / 4
+    last = rising[len(levels)] + PERIOD / 4
+    print(f"flash1_before_amplify_ns = {flash1_before_amplify(waves, vdd, first, last) * 1e9:.3f}")
 
 
 if __name__ == "__main__":
