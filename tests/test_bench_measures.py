@@ -7,7 +7,9 @@ import pytest
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
 
 import converter  # noqa: E402
-from residue_post import window_mean  # noqa: E402
+from residue_post import flash1_before_amplify, window_mean  # noqa: E402
+
+from adc import codes  # noqa: E402
 
 VDD = 1.8
 PERIOD = converter.PERIOD
@@ -115,6 +117,67 @@ def test_edge_order_finds_a_known_non_overlap():
     assert margins["ck2_after_ph2e_ns"] == pytest.approx(0.7, abs=0.02)
 
 
+def step(time, at, low_first=True):
+    """A bit that changes level at each time in at, starting low (or high)."""
+    level = np.searchsorted(np.asarray(at), time, side="right") % 2
+    return VDD * (level if low_first else 1 - level)
+
+
+def flash1_waves(prefix, bit_names, toggles):
+    """PH2E falling at 50.1 ns + k T and PH1 rising 1.5 ns later, with FLASH1 bits toggling at the given times."""
+    time = np.arange(0, 10 * PERIOD, 0.02e-9)
+    waves = {"time": time}
+    waves[f"v({prefix}ph2e)"] = clock(time, 0, PERIOD / 2)
+    waves[f"v({prefix}ph2)"] = clock(time, 0, PERIOD / 2 + 0.5e-9)
+    waves[f"v({prefix}ph1)"] = clock(time, PERIOD / 2 + 1.5e-9, PERIOD / 2 - 3e-9)
+    waves[f"v({prefix}ph1e)"] = clock(time, PERIOD / 2 + 1.5e-9, PERIOD / 2 - 3.5e-9)
+    waves[f"v({prefix}ck1)"] = clock(time, PERIOD / 2 + 2e-9, 10e-9)
+    waves[f"v({prefix}ck2)"] = clock(time, 0.5e-9, 10e-9)
+    for name in bit_names:
+        waves[f"v({name})"] = np.zeros_like(time)
+    for name, at, low_first in toggles:
+        waves[f"v({name})"] = step(time, at, low_first)
+    return waves
+
+
+# two bits change 0.9 and 1.1 ns after 250 and 550 ns, so the smallest margin is 0.5 ns
+FLASH1_TOGGLES = [(0, [2.5 * PERIOD + 0.9e-9], True), (5, [5.5 * PERIOD + 1.1e-9, 7.5 * PERIOD + 0.2e-9], False)]
+
+
+def test_flash1_before_amplify_finds_the_latest_bit():
+    names = [f"{side}{index}" for side in "pn" for index in range(1, 8)]
+    quiet = flash1_waves("", names, [])
+    assert flash1_before_amplify(quiet, VDD, PERIOD, 9 * PERIOD) * 1e9 == pytest.approx(1.5, abs=0.03)
+    toggles = [(names[bit], at, low) for bit, at, low in FLASH1_TOGGLES]
+    waves = flash1_waves("", names, toggles)
+    assert flash1_before_amplify(waves, VDD, PERIOD, 9 * PERIOD) * 1e9 == pytest.approx(0.5, abs=0.03)
+
+    # a bit that changes after the amplify phase starts gives a negative margin
+    waves["v(n7)"] = step(waves["time"], [3.5 * PERIOD + 2.0e-9])
+    assert flash1_before_amplify(waves, VDD, PERIOD, 9 * PERIOD) * 1e9 == pytest.approx(-0.4, abs=0.03)
+
+
+def test_flash1_before_amplify_matches_the_converter():
+    toggles = [(converter.STAGE_BITS[bit], at, low) for bit, at, low in FLASH1_TOGGLES]
+    waves = flash1_waves("xadc.", converter.STAGE_BITS[:14], toggles)
+    expected = converter.edge_order(waves, VDD, PERIOD, 9 * PERIOD)["flash1_before_amplify_ns"]
+    names = [f"{side}{index}" for side in "pn" for index in range(1, 8)]
+    waves = flash1_waves("", names, [(names[bit], at, low) for bit, at, low in FLASH1_TOGGLES])
+    assert flash1_before_amplify(waves, VDD, PERIOD, 9 * PERIOD) * 1e9 == pytest.approx(expected, abs=1e-9)
+
+
+def test_flash1_before_amplify_fails_without_edges_or_on_a_garbled_bit():
+    names = [f"{side}{index}" for side in "pn" for index in range(1, 8)]
+    waves = flash1_waves("", names, [])
+    with pytest.raises(ValueError):
+        flash1_before_amplify(waves, VDD, 3 * PERIOD, 3.2 * PERIOD)
+    waves["v(p3)"][100] = np.nan
+    with pytest.raises(ValueError):
+        flash1_before_amplify(waves, VDD, PERIOD, 9 * PERIOD)
+    with pytest.raises(ValueError):
+        codes.settled_before(waves["time"], [waves["v(p1)"][:-1]], [PERIOD], [2 * PERIOD], VDD)
+
+
 def test_window_mean_averages_a_ringing_reference():
     time = np.linspace(0, 10e-9, 10001)
     ringing = 0.511 + 0.001 * np.where(np.arange(time.size) % 2, 1, -1)
@@ -129,8 +192,9 @@ def test_residue_inputs_each_follow_one_from_the_other_end_of_the_range():
     assert sorted(order) == sorted(residue_inputs.test_inputs())
     assert len(order) == 30
     levels = residue_inputs.sequence()
-    tested = levels[residue_inputs.WARM_CYCLES - 1:]
-    for before, level in zip(tested[:-1], tested[1:]):
+    assert len(levels) == 30 + residue_inputs.WARM_CYCLES
+    assert levels[residue_inputs.WARM_CYCLES:] == order
+    for before, level in zip(levels[:-1], levels[1:]):
         assert before * level < 0
         assert abs(level - before) >= 0.44
 
@@ -140,6 +204,13 @@ def test_residue_inputs_fail_when_not_symmetric(monkeypatch):
     monkeypatch.setattr(residue_inputs, "test_inputs", lambda: [-0.3, 0.1, 0.2])
     with pytest.raises(ValueError):
         residue_inputs.test_order()
+
+
+def test_residue_warm_up_fails_when_the_order_does_not_wrap(monkeypatch):
+    import residue_inputs
+    monkeypatch.setattr(residue_inputs, "test_order", lambda: [-0.5, 0.1, -0.4])
+    with pytest.raises(ValueError):
+        residue_inputs.sequence()
 
 
 def test_registers_take_the_flip_flop_of_their_edge():
@@ -189,3 +260,14 @@ def test_crossings_report_fails_without_figures(tmp_path):
     (tmp_path / "spec/values.csv").write_text("garbled\n")
     with pytest.raises(SystemExit):
         crossings_report.read_values(tmp_path)
+
+
+def test_sha_spectrum_deck_leaves_out_only_the_registers():
+    import sha_sfdr
+    environment = {"SIGNOFF_VDD": "1.8", "SIGNOFF_CORNER": "tt", "SIGNOFF_HEADER": "h.spice", "SIGNOFF_NETLIST": "n.spice"}
+    stressed = sha_sfdr.circuit(environment).splitlines()
+    spectrum = sha_sfdr.circuit(environment, registers_on_flash1=False).splitlines()
+    assert sum(line.startswith("xreg_") for line in stressed) == 15
+    assert not any(line.startswith("xreg_") or "dfxtp" in line for line in spectrum)
+    assert [line for line in stressed if line.startswith("x") and not line.startswith("xreg_")] == \
+        [line for line in spectrum if line.startswith("x")]
