@@ -20,8 +20,8 @@ Every figure is the CPU time of one corner on one thread, in minutes. The conver
 | Bench | tt | ss_cold | ff_hot | Budget | Run |
 |---|---|---|---|---|---|
 | `converter` | 42.8 | 51.8 | 38.3 | 20 | tt on commit f153fba, ss_cold on 0846777 (49.5 on f53bab7), ff_hot on f53bab7 |
-| `sha_sfdr` | 32.7 | not run | not run | 10 | commit 42fe700 |
-| `mdac1_residue` | 15.7 | 18.6 | 14.2 | 5 | tt on commit f153fba, the others on f53bab7 |
+| `sha_sfdr` | 23.87 | 27.07 | 22.33 | 10 | commit 07cd9fd, extracted front end (34.39 at tt on 8023765) |
+| `mdac1_residue` | 9.58 | 11.10 | 8.12 | 5 | commit 3deebed, tt from an identical copy of the deck (14.58 at tt on 8023765) |
 | `loops` | 1.44 | 1.65 | 1.38 | 3 | commit 9bff8a5 |
 | `ota_settling` | 0.69 | | | 3 | commit 9bff8a5, 0.5 ns step |
 | `subadc_thresholds` | 2.24 | | | 3 | commit 9bff8a5 |
@@ -39,6 +39,7 @@ Most points fall in the 5 ns after each clock edge (about 55 of them), where the
 | Bench | Devices | Largest blocks |
 |---|---|---|
 | `converter` | about 3,400 | comparators 1,376, registers 1,035, DAC decoders 448, clock generator 404 |
-| `mdac1_residue` | about 2,600 | registers 675, the two sub-ADCs 840, the two MDACs 636, clock generator 404 |
+| `sha_sfdr` spectrum run | about 1,300 | FLASH1 420, clock generator 404, DAC decoders 217, SHA and MDAC1 OTAs 116, MDAC1 94 |
+| `mdac1_residue` | about 1,930 | the two sub-ADCs 840, the two MDACs 636, clock generator 404 |
 
 The converter, `sha_sfdr` and `mdac1_residue` therefore stay over their budgets with the registers in place. The planned own gates in the comparators and DAC decoders reduce the device count, and each 100 devices saved is worth 3 to 4% of these benches.
