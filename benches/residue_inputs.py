@@ -10,7 +10,6 @@ FIRST_EDGE = 0.6e-6
 WARM_CYCLES = 3
 VR = 0.512
 INSIDE = 0.005
-EXTREME = 0.5
 OPTIONS = ".options reltol=1e-3 klu"
 STEP = "4n"
 

@@ -34,11 +34,55 @@ The 4 ns step saves few iterations, because nearly all of them fall in the 5 ns 
 
 ## SHA spectrum
 
-`sha_sfdr` reads the SHA output at the end of each hold phase, so the converter comparison above covers its setting: 4 ns, reltol 1e-3, trapezoidal integration for the 139-cycle spectrum run. Its 8-cycle stress run, which takes the largest voltage on every thin device, keeps the 0.5 ns step, because a peak between time points is lost and the run is short. The spectrum at tt read 85.1 dB on commit 42fe700 against 100.5 dB before, in a run that also changed the clock generator and added the registers, so the share of the step in that change is not known: a 2 ns spectrum on the same commit is still to be made.
+`sha_sfdr` reads the SHA output at the CLK rising edge that ends each hold phase. The spectrum run keeps the 4 ns step, reltol 1e-3 and trapezoidal integration, reads its 128 samples from rising edge 6 (`START_CYCLES` 5, formerly 10), counting the first clock edge as edge 0, and leaves out the 14 FLASH1 registers and their clock inverter. The 8-cycle stress run is unchanged (0.5 ns, gear, every node saved) and keeps the registers, because their devices count for the thin-device row.
+
+The settings were first compared on the spectrum deck of commit 8023765 at tt, cut to its first 3.2 us (26 rising edges) and run with ngspice directly. The held samples are compared edge by edge from edge 4 on, against the kept setting.
+
+| Setting | Analysis CPU | Time points, rejected | Held samples against the kept setting | Result |
+|---|---|---|---|---|
+| no registers, reltol 1e-3, 4 ns (kept) | 276 s | 4127, 1075 | reference | |
+| registers on FLASH1 | 359 s | 4122, 1056 | 15.8 uV rms, 35 uV at most | left out |
+| reltol 2e-3, abstol 1e-10 | 200 s | 2917, 454 | up to 566 uV, falling to about 30 uV after 20 cycles | rejected |
+| 10 ns step | 267 s | 3863, 1111 | 5.2 mV on one edge, up to 300 uV on others | rejected |
+
+Of the 15.8 uV between the runs with and without registers, 0.65 ps of sampling delay explains 6 uV. The rest follows no pattern in the input, so it is scatter of the time-step sequence rather than an effect of the registers. The looser tolerance changes the start-up of the held value for about 20 cycles, which the record cannot absorb.
+
+The warm-up was chosen from the full tt run of commit 8023765 (139 rising edges, registers in place). Samples k and k + 128 see the same input phase, so their difference is the start-up error of sample k:
+
+| Edge k | 3 | 4 | 5 | 6 | 7 | 8 | 9 | 10 |
+|---|---|---|---|---|---|---|---|---|
+| held(k) - held(k + 128) | 3.8 uV | 4.7 uV | 241.6 uV | -5.2 uV | 0.0 uV | -0.8 uV | -5.0 uV | 0.2 uV |
+
+The same run read 84.73 dB with the record starting at edge 4, 85.32 dB from edge 6 and 85.31 dB from edge 11, so the record now starts at edge 6.
+
+Both changes together were compared over complete runs at tt, `signoff sim signoff/adc.toml sha_sfdr --corner tt`, extracted front end:
+
+| Figure | Former (commit 8023765) | Kept (commit 07cd9fd) | Tenth of margin |
+|---|---|---|---|
+| sfdr_db | 85.311 | 84.227 | 1.73 |
+| sndr_db | 76.287 | 76.149 | |
+| thd_db | -80.932 | -82.328 | |
+| held_amplitude_v | 0.512 | 0.512 | |
+| thin_vmax_v | 2.2988 | 2.2988 | |
+| cpu_minutes | 34.39 | 23.87 | |
+
+Over the 128 common edges the held samples of the two runs differ by 48.7 uV rms (211 uV at most). That is about the size of the whole error that is not harmonic in either record (SNDR 76 dB is 57 uV rms), so the SFDR of the SHA carries about a decibel of scatter from the time steps alone: the former record, given 15.8 uV rms of random error, spans 84.2 to 85.7 dB (5th to 95th percentile of 200 draws).
 
 ## MDAC1 residue
 
-`mdac1_residue` reads the MDAC1 output at the end of each amplify phase, with MDAC1 loaded by MDAC2 and FLASH2, as in the converter, so the converter comparison above covers its setting: 4 ns, reltol 1e-3, trapezoidal integration. A comparison on the residue bench itself, at 4 ns and 2 ns on one commit, was not run.
+`mdac1_residue` now starts as the converter does: a 0.5 us supply ramp, the power-on reset released at 0.65 us, and the first clock edge at 0.6 us. Three warm-up cycles replay the last three inputs of the test order, which ends at the opposite extreme of its first input, so the first input read follows one from the other end and no cycle holds a reset input alone. The run is 33 cycles, against 38 before. The 28 correction logic registers and their clock inverter (675 devices) are left out. The step stays at 4 ns with reltol 1e-3 and trapezoidal integration.
+
+Every run below is `signoff sim` at tt on the schematic, CPU from `/usr/bin/time -f %U`. The variants ran from copies of the deck through a second configuration. The changes are the largest difference of one residue from the kept deck, over the 30 inputs.
+
+| Deck | CPU minutes | error_mv | flash1_before_amplify_ns | Largest residue change | Result |
+|---|---|---|---|---|---|
+| former: 8 cycles at the extreme, no reset, registers (commit 8023765) | 14.58 | 0.481 | | 0.04 mV | |
+| kept: reset, 3 warm-up cycles, no registers | 9.58 | 0.497 | 1.423 | reference | kept |
+| kept with the 14 FLASH1 registers | 11.15 | 0.495 | 1.398 | 0.02 mV | left out |
+| kept with reltol 2e-3, abstol 1e-10 | 7.72 | 0.549 | 1.488 | 0.35 mV | rejected |
+| kept with trtol 20 | TRTOL_CPU | TRTOL_ERR | TRTOL_FLASH | TRTOL_CHANGE | TRTOL_RESULT |
+
+A tenth of the margin is 0.25 mV for error_mv at tt (0.19 mV at ss_cold) and 0.11 ns for flash1_before_amplify_ns at tt. Between the former and the kept deck the stage codes agree and every residue agrees within 0.04 mV. The error of the top input (+507 mV) moved by 0.16 mV, because the former run read VR 0.03 mV high at that point from ringing on the reference nodes. The looser reltol moved the residue of the top input, which has the largest output swing, by 0.35 mV while every other input stayed within 0.03 mV, so it is rejected.
 
 ## Short benches
 
