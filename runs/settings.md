@@ -78,11 +78,11 @@ Every run below is `signoff sim` at tt on the schematic, CPU from `/usr/bin/time
 |---|---|---|---|---|---|
 | former: 8 cycles at the extreme, no reset, registers (commit 8023765) | 14.58 | 0.481 | | 0.04 mV | |
 | kept: reset, 3 warm-up cycles, no registers | 9.58 | 0.497 | 1.423 | reference | kept |
-| kept with the 14 FLASH1 registers | 11.15 | 0.495 | 1.398 | 0.02 mV | left out |
+| kept with the 14 FLASH1 registers | 11.15 | 0.495 | 1.398 | 0.06 mV | left out |
 | kept with reltol 2e-3, abstol 1e-10 | 7.72 | 0.549 | 1.488 | 0.35 mV | rejected |
-| kept with trtol 20 | TRTOL_CPU | TRTOL_ERR | TRTOL_FLASH | TRTOL_CHANGE | TRTOL_RESULT |
+| kept with trtol 20 | 6.23 | 17.602 | 1.387 | three stage codes changed | rejected |
 
-A tenth of the margin is 0.25 mV for error_mv at tt (0.19 mV at ss_cold) and 0.11 ns for flash1_before_amplify_ns at tt. Between the former and the kept deck the stage codes agree and every residue agrees within 0.04 mV. The error of the top input (+507 mV) moved by 0.16 mV, because the former run read VR 0.03 mV high at that point from ringing on the reference nodes. The looser reltol moved the residue of the top input, which has the largest output swing, by 0.35 mV while every other input stayed within 0.03 mV, so it is rejected.
+A tenth of the margin is 0.25 mV for error_mv at tt (0.19 mV at ss_cold) and 0.11 ns for flash1_before_amplify_ns at tt. Between the former and the kept deck the stage codes agree and every residue agrees within 0.04 mV. The error of the top input (+507 mV) moved by 0.16 mV, because the former run read VR 0.03 mV high at that point from ringing on the reference nodes. The looser reltol moved the residue of the top input, which has the largest output swing, by 0.35 mV while every other input stayed within 0.03 mV, so it is rejected. With trtol 20 the input read at the sampling edge moved by up to 2.2 mV and three FLASH1 codes changed.
 
 ## Short benches
 
