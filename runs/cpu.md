@@ -21,7 +21,7 @@ Every figure is the CPU time of one corner on one thread, in minutes. The conver
 |---|---|---|---|---|---|
 | `converter` | 42.8 | 51.8 | 38.3 | 20 | tt on commit f153fba, ss_cold on 0846777 (49.5 on f53bab7), ff_hot on f53bab7 |
 | `sha_sfdr` | 23.87 | 27.07 | 22.33 | 10 | commit 07cd9fd, extracted front end (34.39 at tt on 8023765) |
-| `mdac1_residue` | 9.58 | 11.10 | 8.12 | 5 | commit 3deebed, tt from an identical copy of the deck (14.58 at tt on 8023765) |
+| `mdac1_residue` | 8.67 | 11.10 | 8.12 | 5 | deck of commit 3deebed (14.58 at tt on 8023765) |
 | `loops` | 1.44 | 1.65 | 1.38 | 3 | commit 9bff8a5 |
 | `ota_settling` | 0.69 | | | 3 | commit 9bff8a5, 0.5 ns step |
 | `subadc_thresholds` | 2.24 | | | 3 | commit 9bff8a5 |

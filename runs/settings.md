@@ -72,7 +72,7 @@ Over the 128 common edges the held samples of the two runs differ by 48.7 uV rms
 
 `mdac1_residue` now starts as the converter does: a 0.5 us supply ramp, the power-on reset released at 0.65 us, and the first clock edge at 0.6 us. Three warm-up cycles replay the last three inputs of the test order, which ends at the opposite extreme of its first input, so the first input read follows one from the other end and no cycle holds a reset input alone. The run is 33 cycles, against 38 before. The 28 correction logic registers and their clock inverter (675 devices) are left out. The step stays at 4 ns with reltol 1e-3 and trapezoidal integration.
 
-Every run below is `signoff sim` at tt on the schematic, CPU from `/usr/bin/time -f %U`. The variants ran from copies of the deck through a second configuration. The changes are the largest difference of one residue from the kept deck, over the 30 inputs.
+Every run below is `signoff sim` at tt on the schematic, CPU from `/usr/bin/time -f %U`. The variants ran from copies of the deck through a second configuration. The changes are the largest difference of one residue from the kept deck, over the 30 inputs. The kept deck, run again from its committed file, took 8.67 minutes and printed the same figures, so CPU differences below about 10% are within the spread that the other jobs on the machine cause.
 
 | Deck | CPU minutes | error_mv | flash1_before_amplify_ns | Largest residue change | Result |
 |---|---|---|---|---|---|

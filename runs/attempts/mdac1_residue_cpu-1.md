@@ -1,10 +1,10 @@
 # mdac1_residue CPU, attempt 1
 
-Run: `signoff sim signoff/adc.toml mdac1_residue --corner CORNER` under `/usr/bin/time -f %U`, schematic, one run at each corner (the tt run was made from an identical copy of the deck through a second configuration, before the deck was committed as 3deebed).
+Run: `signoff sim signoff/adc.toml mdac1_residue --corner CORNER` under `/usr/bin/time -f %U`, schematic, one run at each corner on the deck of commit 3deebed. An identical copy of the deck, run at tt through a second configuration before the commit, took 9.58 minutes and printed the same figures, so the spread from the other jobs on the machine is about 10%.
 
 | Corner | CPU minutes | error_mv | worst_input_mv | flash1_before_amplify_ns |
 |---|---|---|---|---|
-| tt | 9.58 | 0.497 | -507.01 | 1.423 |
+| tt | 8.67 | 0.497 | -507.01 | 1.423 |
 | ss_cold | 11.10 | 1.057 | 155 | 2.348 |
 | ff_hot | 8.12 | 0.591 | -507 | 1.172 |
 
