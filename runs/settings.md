@@ -55,18 +55,20 @@ The warm-up was chosen from the full tt run of commit 8023765 (139 rising edges,
 
 The same run read 84.73 dB with the record starting at edge 4, 85.32 dB from edge 6 and 85.31 dB from edge 11, so the record now starts at edge 6.
 
-Both changes together were compared over complete runs at tt, `signoff sim signoff/adc.toml sha_sfdr --corner tt`, extracted front end:
+Both changes together were compared over complete runs at tt and ss_cold, `signoff sim signoff/adc.toml sha_sfdr --corner CORNER`, extracted front end. The former spectrum at ss_cold ran from the script of commit 8023765 without its stress run, through a second configuration.
 
-| Figure | Former (commit 8023765) | Kept (commit 07cd9fd) | Tenth of margin |
-|---|---|---|---|
-| sfdr_db | 85.311 | 84.227 | 1.73 |
-| sndr_db | 76.287 | 76.149 | |
-| thd_db | -80.932 | -82.328 | |
-| held_amplitude_v | 0.512 | 0.512 | |
-| thin_vmax_v | 2.2988 | 2.2988 | |
-| cpu_minutes | 34.39 | 23.87 | |
+| Figure | tt, former (commit 8023765) | tt, kept (commit 07cd9fd) | ss_cold, former | ss_cold, kept | Tenth of margin, tt and ss_cold |
+|---|---|---|---|---|---|
+| sfdr_db | 85.311 | 84.227 | 77.752 | 77.122 | 1.73, 0.98 |
+| sndr_db | 76.287 | 76.149 | 71.536 | 71.205 | |
+| thd_db | -80.932 | -82.328 | -77.297 | -76.479 | |
+| held_amplitude_v | 0.512 | 0.512 | 0.5121 | 0.5121 | |
+| thin_vmax_v | 2.2988 | 2.2988 | not run | 2.0563 | |
+| cpu_minutes | 34.39 | 23.87 | 32.09, spectrum only | 27.07 | |
 
-Over the 128 common edges the held samples of the two runs differ by 48.7 uV rms (211 uV at most). That is about the size of the whole error that is not harmonic in either record (SNDR 76 dB is 57 uV rms), so the SFDR of the SHA carries about a decibel of scatter from the time steps alone: the former record, given 15.8 uV rms of random error, spans 84.2 to 85.7 dB (5th to 95th percentile of 200 draws).
+At ss_cold the former run also shows the start-up error at edge 5 (-174.8 uV against at most 1 uV at edges 6 to 8), and its record read 77.82 dB from edge 6 against 77.75 dB from edge 11.
+
+Over the 128 common edges the held samples of the two runs differ by 48.7 uV rms at tt (211 uV at most) and 75.7 uV rms at ss_cold (463 uV at most). That is about the size of the whole error that is not harmonic in either record (SNDR 76.3 dB at tt is 57 uV rms, 71.5 dB at ss_cold 96 uV rms), so the SFDR of the SHA carries about a decibel of scatter from the time steps alone: the former record, given 15.8 uV rms of random error, spans 84.2 to 85.7 dB (5th to 95th percentile of 200 draws).
 
 ## MDAC1 residue
 

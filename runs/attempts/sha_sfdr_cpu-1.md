@@ -8,7 +8,7 @@ Run: `signoff sim signoff/adc.toml sha_sfdr --corner CORNER` on commit 07cd9fd, 
 | ss_cold | 27.07 | 77.122 | 71.205 | 2.0563 |
 | ff_hot | 22.33 | 93.817 | 87.295 | 2.3375 |
 
-The former bench took 34.39 minutes at tt on commit 8023765 and read 84.2 to 85.3 dB (see `runs/settings.md`).
+The former bench took 34.39 minutes at tt on commit 8023765 and read 85.311 dB. At ss_cold its spectrum run alone took 32.09 minutes and read 77.752 dB (see `runs/settings.md`).
 
 Design as run: the SHA (extracted front end and its OTA) drives stage 1 (MDAC1, its OTA, seven DAC decoders and FLASH1) with the clock generator, about 1,300 devices. The spectrum run covers the ramp and 134 clock cycles at a 4 ns step with reltol 1e-3 and has no registers on FLASH1. The stress run (8 cycles, 0.5 ns, gear, every node saved) is as before and keeps the registers.
 
