@@ -20,7 +20,8 @@ from adc import codes, liberty, spectrum  # noqa: E402
 
 RAMP = 0.5e-6
 FIRST_EDGE = 0.6e-6
-START_CYCLES = 10
+# the converter settles 2 to 2.5 cycles after the ramp, and the start-up check spans the whole run
+START_CYCLES = 4
 SAMPLES = 64
 CYCLES = 31
 LATENCY = 3
@@ -32,7 +33,7 @@ OTA_OUTPUTS = {"sha": ("shp", "shn", False), "mdac1": ("r1p", "r1n", True), "mda
 BOOST_CAPS = ["xadc.xsha.xfe.xbp", "xadc.xsha.xfe.xbn"]
 PRECHARGE_MARGIN = 1e-9
 LIBERTY = {"tt": "tt_025C_1v80", "ss": "ss_n40C_1v60", "ff": "ff_100C_1v95"}
-OPTIONS = ".options reltol=1e-3 klu"
+OPTIONS = ".options reltol=1e-3 vntol=1e-4 klu"
 STEP = "4n"
 
 
@@ -65,6 +66,7 @@ xadc inp inn clk refp refn cm cmi ibias1 ibias2 ibias3 rst {ports} vdd 0 adc
 .control
 set num_threads=1
 run
+rusage all
 write converter.raw
 .endc
 .end

@@ -60,6 +60,12 @@ def test_startup_counts_cycles_until_the_common_mode_is_within_10_mv(decay, cycl
     assert cycles - 1 <= run_startup(synthetic_run(decay)) <= cycles + 1.5
 
 
+def test_startup_longer_than_the_warm_up_still_shows():
+    # 0.5 * 0.6 ** k first falls under 10 mV 8 cycles after the ramp, past the warm-up before the record
+    assert converter.START_CYCLES < 8
+    assert 7 <= run_startup(synthetic_run(0.6)) <= 9.5
+
+
 def test_startup_never_settled_is_a_fail_value():
     assert run_startup(synthetic_run(1.0)) > 8
 

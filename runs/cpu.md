@@ -19,7 +19,7 @@ Every figure is the CPU time of one corner on one thread, in minutes. The conver
 
 | Bench | tt | ss_cold | ff_hot | Budget | Run |
 |---|---|---|---|---|---|
-| `converter` | 42.8 | 51.8 | 38.3 | 20 | tt on commit f153fba, ss_cold on 0846777 (49.5 on f53bab7), ff_hot on f53bab7 |
+| `converter` | 29.1 | 37.8 | 27.7 | 20 | commit 8023765 with 4 warm-up cycles and vntol 1e-4, `signoff sim -j 1`, two runs at a time (37.1 at tt with the committed 10 warm-up cycles) |
 | `sha_sfdr` | 32.7 | not run | not run | 10 | commit 42fe700 |
 | `mdac1_residue` | 15.7 | 18.6 | 14.2 | 5 | tt on commit f153fba, the others on f53bab7 |
 | `loops` | 1.44 | 1.65 | 1.38 | 3 | commit 9bff8a5 |
@@ -38,7 +38,7 @@ Most points fall in the 5 ns after each clock edge (about 55 of them), where the
 
 | Bench | Devices | Largest blocks |
 |---|---|---|
-| `converter` | about 3,400 | comparators 1,376, registers 1,035, DAC decoders 448, clock generator 404 |
+| `converter` | 3,461 MOS | comparators 1,118, registers 1,035, DAC decoders 434, clock generator 404, MDACs 188, OTAs 174, front end 108 |
 | `mdac1_residue` | about 2,600 | registers 675, the two sub-ADCs 840, the two MDACs 636, clock generator 404 |
 
 The converter, `sha_sfdr` and `mdac1_residue` therefore stay over their budgets with the registers in place. The planned own gates in the comparators and DAC decoders reduce the device count, and each 100 devices saved is worth 3 to 4% of these benches.

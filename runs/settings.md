@@ -6,7 +6,46 @@ Two settings hold for every bench. ngspice runs with `set num_threads=1`, becaus
 
 ## Converter
 
-The converter was compared on its first 2 us (supply ramp, 0.1 us idle, 14 cycles) at tt, with the registers on every flash output, from the deck that `benches/converter.py` writes. The reference is the former setting, a 0.5 ns step with reltol 1e-3 and trapezoidal integration. The changes are the largest difference at the end of each hold or amplify phase after the first cycle.
+The converter runs 4 cycles between its first clock edge and its 64-sample record, with a 4 ns largest step, reltol 1e-3, vntol 1e-4 and trapezoidal integration. The settings were compared on commit 8023765 at tt, with the front end from its extracted layout and the dfxtp_1 registers on every flash output.
+
+Each setting was first screened on the first 1.6 us of the committed deck (supply ramp, 0.1 us idle, 10 cycles) against the committed setting, which has 10 warm-up cycles and the default vntol of 1 uV. The phase-end change is the largest difference at the end of any hold or amplify phase from the fourth cycle on. The bits column counts the latched flash bits (430 in the cut) that differ from the fourth cycle on. The MDAC2 common mode is its error at the first check that `startup_cycles` makes, where the reference reads -1.29 mV.
+
+| Setting | Analysis CPU | Accepted points | Rejected points | Newton iterations | Phase-end change | Bits | MDAC2 common mode | Result |
+|---|---|---|---|---|---|---|---|---|
+| reltol 1e-3, 4 ns | 355 s | 1,739 | 436 | 12,150 | reference | reference | -1.29 mV | |
+| vntol 1e-4 | 339 s | 1,743 | 428 | 11,779 | 0.010 mV | same | -1.29 mV | kept |
+| vntol 1e-4, itl4 40 | 354 s | 1,743 | 428 | 11,779 | 0.010 mV | same | -1.29 mV | no saving |
+| vntol 1e-4, abstol 1e-10 | 271 s | 1,740 | 436 | 11,730 | 0.029 mV | same | -1.29 mV | no saving |
+| vntol 1e-4, 8 ns | 323 s | 1,636 | 449 | 11,691 | 1.04 mV (MDAC2), 0.17 mV (SHA) | same | -1.32 mV | full run |
+| vntol 1e-4, trtol 10 | 241 s | 1,457 | 291 | 10,328 | one FLASH2 decision | 10 differ | 16.7 mV | rejected |
+| vntol 1e-4, reltol 2e-3 | 265 s | 1,259 | 181 | 9,836 | one FLASH1 decision | 28 differ | 14.8 mV | rejected |
+| vntol 1e-4, reltol 2e-3, abstol 1e-10 | 292 s | 1,273 | 186 | 9,914 | one FLASH1 decision | 28 differ | 18.0 mV | full run |
+
+The analysis CPU of the same work moved by up to 20% with the load from other jobs (the itl4 and abstol cuts took as many iterations as the vntol cut), so the point and iteration counts are the measure here. A looser Newton or truncation tolerance (reltol, trtol) moved the MDAC2 common mode at its first amplify phase by 15 to 18 mV, which delays `startup_cycles` by one or two cycles against a tenth of margin of 0.6, and changed a stage decision and one code. abstol and itl4 left the counts within 0.5%, and itl4 at 40 changed nothing at all, so the rejected points come from the truncation error and not from Newton failures.
+
+The kept setting and the two candidates were then run in full at tt with `signoff sim signoff/adc.toml converter --corner tt -j 1`. The codes of a 4-cycle warm-up were compared sample by sample with the reference record rotated by six samples, because the input repeats every 64 cycles.
+
+| Figure | Reference | Kept | Kept with 8 ns | reltol 2e-3, abstol 1e-10 | Tenth of margin |
+|---|---|---|---|---|---|
+| cpu_minutes | 37.13 | 29.09 | 29.28 | 27.59 | |
+| Accepted points | 12,119 | 11,238 | 10,767 | 7,934 | |
+| Rejected points | 3,294 | 3,036 | 3,044 | 1,337 | |
+| Newton iterations | 83,477 | 74,182 | 72,885 | 63,420 | |
+| sndr_db | 62.263 | 62.263 | 62.263 | 62.290 | 0.73 |
+| sfdr_db | 68.953 | 68.953 | 68.953 | 71.014 | |
+| startup_cycles | 2.0 | 2.0 | 2.0 | 4.0 | 0.60 |
+| power_mw | 19.780 | 19.780 | 19.780 | 19.784 | 1.62 |
+| nonoverlap_ns | 1.693 | 1.693 | 1.693 | 1.751 | 0.069 |
+| ck2_after_ph2e_ns | 0.388 | 0.389 | 0.382 | 0.408 | |
+| ck1_after_ph1e_ns | 0.270 | 0.270 | 0.270 | 0.241 | |
+| flash1_before_amplify_ns | 1.516 | 1.514 | 1.514 | 1.584 | 0.122 |
+| Codes that differ | | none | none | 3, by 1 LSB each | |
+
+The shorter warm-up removes 6 of 87 cycles and vntol 1e-4 about 4% of the iterations, and neither moved a figure or a code. The converter settles 2 to 2.5 cycles after the ramp, and `startup_cycles` checks every phase of the run, so a start-up of 8 cycles still reads in full. The 8 ns step saved under 2% of the iterations and no CPU, so the step stays at 4 ns.
+
+### Step and integration method
+
+On earlier commits, the converter was compared on its first 2 us (supply ramp, 0.1 us idle, 14 cycles) at tt, with the registers on every flash output, from the deck that `benches/converter.py` writes. The reference is the former setting, a 0.5 ns step with reltol 1e-3 and trapezoidal integration. The changes are the largest difference at the end of each hold or amplify phase after the first cycle.
 
 | Setting | Analysis CPU | Points | Newton iterations | SHA change | MDAC1 change | Result |
 |---|---|---|---|---|---|---|
