@@ -19,7 +19,7 @@ Every figure is the CPU time of one corner on one thread, in minutes. The conver
 
 | Bench | tt | ss_cold | ff_hot | Budget | Run |
 |---|---|---|---|---|---|
-| `converter` | 42.8 | 51.8 | 38.3 | 20 | tt on commit f153fba, ss_cold on 0846777 (49.5 on f53bab7), ff_hot on f53bab7 |
+| `converter` | 29.1 | 37.8 | 27.7 | 20 | commit 8023765 with 4 warm-up cycles and vntol 1e-4, `signoff sim -j 1`, two runs at a time (37.1 at tt with the committed 10 warm-up cycles) |
 | `sha_sfdr` | 23.87 | 27.07 | 22.33 | 10 | commit 07cd9fd, extracted front end (34.39 at tt on 8023765) |
 | `mdac1_residue` | 8.67 | 11.10 | 8.12 | 5 | deck of commit 3deebed (14.58 at tt on 8023765) |
 | `loops` | 1.44 | 1.65 | 1.38 | 3 | commit 9bff8a5 |
@@ -38,7 +38,7 @@ Most points fall in the 5 ns after each clock edge (about 55 of them), where the
 
 | Bench | Devices | Largest blocks |
 |---|---|---|
-| `converter` | about 3,400 | comparators 1,376, registers 1,035, DAC decoders 448, clock generator 404 |
+| `converter` | 3,461 MOS | comparators 1,118, registers 1,035, DAC decoders 434, clock generator 404, MDACs 188, OTAs 174, front end 108 |
 | `sha_sfdr` spectrum run | about 1,300 | FLASH1 420, clock generator 404, DAC decoders 217, SHA and MDAC1 OTAs 116, MDAC1 94 |
 | `mdac1_residue` | about 1,930 | the two sub-ADCs 840, the two MDACs 636, clock generator 404 |
 
