@@ -284,3 +284,20 @@ Boost capacitors probed through a hierarchy that the layout does not have
    bench still saved ``xbp.top`` and ``xbn.top``, and every converter run
    stopped on a missing vector. The extracted cell is flat and names those
    nets ``xbp_top`` and ``xbn_top``, which the bench now saves.
+
+Residue bench started from uncharged CMFB capacitors
+   The residue bench tied the RST input of both stages to VSS, so every CMFB
+   started from uncharged capacitors and the bench spent 8 warm-up cycles at an
+   extreme input. It now drives RST from the same power-on reset as the
+   converter and replays the last three test inputs during start-up, which the
+   test order allows because it ends at the opposite extreme of its first
+   input. The run went from 38 to 33 cycles.
+
+Spectrum scatter from the time steps
+   Two SHA spectrum runs that differ only by loads that reach the SHA output
+   through 0.65 ps of sampling delay gave held samples 16 to 49 uV rms apart,
+   which is about the whole non-harmonic error of the record, and SFDR of 85.3
+   against 84.2 dB at tt. A setting change that moves the SFDR by less than
+   about 1 dB cannot be told from this scatter with one run each, so settings
+   of ``sha_sfdr`` are judged on the held samples as well.
+

@@ -42,29 +42,31 @@ Figures not yet met, and every part not built yet, are listed in `signoff/pendin
 
 ## Getting started
 
-The project needs the tools of the chip machine on PATH (ngspice, xschem, Icarus Verilog, and `signoff`, the sign-off command), the SKY130 kit under `$PDK_ROOT`, and Python 3 with numpy, scipy and pytest (installed by the commands below).
+The project needs the tools of the chip machine on PATH: ngspice, xschem, Magic, KLayout, Icarus Verilog and `signoff`, the sign-off command. It also needs the SKY130 kit under `$PDK_ROOT` and Python 3 with numpy, scipy and pytest, which the commands below install.
 
-Run the converter at the typical corner and print its codes and SNDR (this also installs the Python packages and builds the netlists, and the simulation takes about 40 minutes on one core):
+Run the converter at the typical corner and print its codes and SNDR. This also installs the Python packages, builds the netlists and draws the front end, and the simulation takes about TIME_SIM minutes on one core:
 
     make sim
 
-Pass the tests (install, check that every schematic is drawn from its source, build the netlists, run pytest):
+Pass the tests (install, build the netlists and the layout, run pytest):
 
     make test
 
-`make check` runs the sign-off, `signoff run signoff/adc.toml`, over every corner. `signoff` is a tool the project needs. Its last line gives the verdict, and only SIGNOFF PASS is signed off. `.ci/run` runs `make test`, then the whole sign-off, and prints `signoff/pending`.
+`make check` runs the sign-off over every corner, first `signoff run signoff/frontend.toml` (the drawn front end on its own: DRC, LVS and its switch rows) and then `signoff run signoff/adc.toml` (the converter). `signoff` is a tool the project needs. Its last line gives the verdict, and only SIGNOFF PASS is signed off. `.ci/run` runs `make test`, then both sign-offs, and prints `signoff/pending`.
+
+Other targets: `make layout` draws the front end with Magic into `build/layout/`, `make layout-png` makes `doc/sha_frontend.png` from the GDS with KLayout, `make kit-stress CORNER=ff_hot` repeats the device-voltage run with every standard cell from its extracted layout, and `make crossings` runs the shortest bench of each block at the crossings of the supply, temperature and passive ranges (outside CI, results in `runs/crossings.md`).
 
 ## Layout of the repository
 
 | Path | Contents |
 |---|---|
-| `xschem/src/` | leaf cells as annotated SPICE subcircuits, the reviewed source of each schematic |
-| `xschem/` | xschem schematics and symbols drawn from them by `tools/spice_to_xschem.py` (`make schematics`) |
+| `xschem/` | leaf cells as xschem schematics and symbols, with the reason for each size beside its device |
 | `spice/` | hand-written levels above the leaf cells: `sha`, `subadc`, `flash`, `stage`, `adc` |
+| `layout/` | Magic script of the front end and the KLayout script of its picture |
 | `rtl/dcl.sv` | digital correction logic |
 | `benches/` | ngspice decks and command benches that signoff runs |
-| `adc/` | measurement package (spectra, device stress, residue error, trip points, code alignment, raw files, Liberty) |
-| `tests/` | pytest tests of the measurement package |
-| `signoff/` | the sign-off configuration, the locked limits and the list of open items |
-| `doc/` | design notes, the design review and the design failures |
-| `runs/` | recorded runs |
+| `adc/` | measurement package (spectra, device stress, residue error, trip points, code alignment, raw files, netlists, Liberty) |
+| `tests/` | pytest tests of the measurement package, and the planted faults in `tests/faults/` |
+| `signoff/` | the sign-off configurations, the locked limits and the list of open items |
+| `doc/` | design notes, the design review, the design failures and the layout picture |
+| `runs/` | recorded runs: CI, CPU time, transient settings, crossings and the attempts at unmet rows |
