@@ -181,22 +181,9 @@ def edge_order(waves, vdd, first, last):
     }
 
     # the last FLASH1 bit to settle against the start of the MDAC1 amplify phase
-    toggles = []
-    for name in STAGE_BITS[:14]:
-        for rising in (True, False):
-            try:
-                toggles.append(codes.clock_edges(clock_time, waves[f"v({name})"], vdd, rising=rising))
-            except ValueError:
-                continue
-    toggles = np.concatenate(toggles) if toggles else np.array([])
-    settled = []
-    for time in edges["ph2e", False]:
-        start = edges["ph1", True][edges["ph1", True] > time]
-        if not start.size:
-            continue
-        changes = [time, *toggles[(toggles > time) & (toggles < start[0] + 20e-9)]]
-        settled.append((start[0] - max(changes)) * 1e9)
-    margins["flash1_before_amplify_ns"] = min(settled)
+    bits = [waves[f"v({name})"] for name in STAGE_BITS[:14]]
+    margins["flash1_before_amplify_ns"] = codes.settled_before(clock_time, bits, edges["ph2e", False],
+                                                                edges["ph1", True], vdd) * 1e9
     return margins
 
 
