@@ -67,10 +67,10 @@ crossings: setup netlists layout
 
 # stress run with the standard cells from their extracted layout
 kit-stress: setup netlists
-	signoff extract signoff/adc.toml $$(cat build/netlist/*.spice spice/*.spice | grep -o 'sky130_fd_sc_hd__[a-z0-9_]*' | sort -u) \
+	signoff extract signoff/adc.toml $$(cat build/netlist/*.spice spice/*.spice benches/stimulus.py | grep -o 'sky130_fd_sc_hd__[a-z0-9_]\+' | sort -u) \
 		--to build/kitcells --out build/signoff/kitcells
-	signoff sim signoff/adc.toml kit_stress --corner $(CORNER) --out build/signoff/kit_stress | tee build/kit_stress.log
-	@grep -q "kit_vmax_v" build/kit_stress.log || { echo "the kit stress run printed no figure"; exit 1; }
+	signoff sim signoff/adc.toml kit_stress --corner $(CORNER) --out build/signoff/kit_stress_$(CORNER) | tee build/kit_stress_$(CORNER).log
+	@grep -q "kit_vmax_v" build/kit_stress_$(CORNER).log || { echo "the kit stress run printed no figure"; exit 1; }
 
 clean:
 	rm -rf build

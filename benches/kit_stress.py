@@ -23,27 +23,41 @@ def fail(message):
     sys.exit(1)
 
 
+def extracted_cells(text, folder=EXTRACTED):
+    """The extracted layout of every standard cell that text defines, by cell name."""
+    names = sorted(name for name in netlist.parse_netlist(text).subcircuits if name.startswith(KIT))
+    replacements = {}
+    for name in names:
+        path = Path(folder) / f"{name}.spice"
+        if not path.exists():
+            raise FileNotFoundError(f"{path} is missing; make kit-stress extracts it")
+        replacements[name] = path.read_text()
+    return replacements
+
+
 def main():
     environment = dict(os.environ)
     folder = Path(environment["SIGNOFF_DIR"])
     text = Path(environment["SIGNOFF_NETLIST"]).read_text()
 
     # extracted standard cells in place of the kit's SPICE
-    kit_cells = sorted(name for name in netlist.parse_netlist(text).subcircuits if name.startswith(KIT))
-    if not kit_cells:
+    try:
+        replacements = extracted_cells(text)
+    except FileNotFoundError as error:
+        fail(str(error))
+    if not replacements:
         fail("the netlist holds no standard cell")
-    replacements = {}
-    for name in kit_cells:
-        path = EXTRACTED / f"{name}.spice"
-        if not path.exists():
-            fail(f"{path} is missing; make kit-stress extracts it")
-        replacements[name] = path.read_text()
     cells = folder / "extracted_cells.spice"
     cells.write_text(netlist.replace_subcircuits(text, replacements))
     environment["SIGNOFF_NETLIST"] = str(cells)
 
-    # the stress deck of sha_sfdr
+    # the stress deck of sha_sfdr, whose correction logic registers are kit cells of the deck itself
     base = sha_sfdr.circuit(environment)
+    try:
+        bench_cells = extracted_cells(base)
+    except FileNotFoundError as error:
+        fail(str(error))
+    base = netlist.replace_subcircuits(base, bench_cells)
     stop = sha_sfdr.FIRST_EDGE + sha_sfdr.STRESS_CYCLES * sha_sfdr.PERIOD
     start = stop - sha_sfdr.STRESS_SAVED * sha_sfdr.PERIOD
     waves = simulate(folder, "stress", base + f""".options method=gear
@@ -59,7 +73,7 @@ write stress.raw
     texts = [cells.read_text()] + [(ROOT / "spice" / name).read_text() for name in ("sha.spice", "stage.spice", "subadc.spice")]
     parsed = netlist.parse_netlist(*texts, (folder / "stress.sp").read_text(), deck=False)
     every = stress.device_stress(waves, netlist.mos_devices(parsed, opaque=["sky130_fd_pr__*"]), time=waves["time"])
-    for name in kit_cells:
+    for name in [*replacements, *bench_cells]:
         del parsed.subcircuits[name]
     own = {device.name for device in netlist.mos_devices(parsed, opaque=["sky130_fd_pr__*", f"{KIT}*"])}
     kit = [result for result in every.devices if result.name not in own and result.kind == "thin"]
@@ -73,6 +87,11 @@ write stress.raw
     highest = kit[0]
     print(f"kit_vmax_v = {highest.vmax:.4f}")
     print(f"kit_worst: {highest.name} {highest.pair} at {highest.time * 1e9:.2f} ns")
+    clock = [result for result in kit if result.name.startswith("xclk.")]
+    if not clock:
+        fail("no standard cell of the clock generator was found in the run")
+    print(f"clock_vmax_v = {clock[0].vmax:.4f}")
+    print(f"clock_worst: {clock[0].name} {clock[0].pair} at {clock[0].time * 1e9:.2f} ns")
     print(f"thin_vmax_v = {every.thin_vmax:.4f}")
     print(f"kit_devices_checked = {len(kit)}")
 

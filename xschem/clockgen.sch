@@ -36,32 +36,38 @@ C {lab_pin.sym} 600 440 0 0 {name=l_Xnor2_A lab=clkp}
 C {lab_pin.sym} 600 480 0 0 {name=l_Xnor2_B lab=fb1}
 C {lab_pin.sym} 720 460 0 1 {name=l_Xnor2_Y lab=a2}
 T {PH2 while CLK low and PH1 off, drives three small inputs} 770 450 0 0 0.2 0.2 {}
-C {sky130_stdcells/clkdlybuf4s50_1.sym} 1220 460 0 0 {name=Xfb1a VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__}
+C {sky130_stdcells/dlymetal6s6s_1.sym} 1220 460 0 0 {name=Xfb1a VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__}
 C {lab_pin.sym} 1180 460 0 0 {name=l_Xfb1a_A lab=PH1}
 C {lab_pin.sym} 1260 460 0 1 {name=l_Xfb1a_X lab=fb1a}
-T {four stages for 1.3 ns of non-overlap at ff_hot under load} 1330 450 0 0 0.2 0.2 {}
-C {sky130_stdcells/clkdlybuf4s50_1.sym} 1780 460 0 0 {name=Xfb1b VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__}
+T {five stages for 1.2 ns of non-overlap at ff_hot under load; short-channel cells, since a long-channel delay cell drives its inner node 0.3 V past a rail} 1330 450 0 0 0.2 0.2 {}
+C {sky130_stdcells/dlymetal6s6s_1.sym} 1780 460 0 0 {name=Xfb1b VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__}
 C {lab_pin.sym} 1740 460 0 0 {name=l_Xfb1b_A lab=fb1a}
 C {lab_pin.sym} 1820 460 0 1 {name=l_Xfb1b_X lab=fb1b}
-C {sky130_stdcells/clkdlybuf4s50_1.sym} 2340 460 0 0 {name=Xfb1c VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__}
+C {sky130_stdcells/dlymetal6s6s_1.sym} 2340 460 0 0 {name=Xfb1c VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__}
 C {lab_pin.sym} 2300 460 0 0 {name=l_Xfb1c_A lab=fb1b}
 C {lab_pin.sym} 2380 460 0 1 {name=l_Xfb1c_X lab=fb1c}
-C {sky130_stdcells/clkdlybuf4s50_1.sym} 2900 460 0 0 {name=Xfb1d VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__}
+C {sky130_stdcells/dlymetal6s6s_1.sym} 2900 460 0 0 {name=Xfb1d VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__}
 C {lab_pin.sym} 2860 460 0 0 {name=l_Xfb1d_A lab=fb1c}
-C {lab_pin.sym} 2940 460 0 1 {name=l_Xfb1d_X lab=fb1}
-C {sky130_stdcells/clkdlybuf4s50_1.sym} 100 760 0 0 {name=Xfb2a VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__}
+C {lab_pin.sym} 2940 460 0 1 {name=l_Xfb1d_X lab=fb1d}
+C {sky130_stdcells/dlymetal6s6s_1.sym} 3460 460 0 0 {name=Xfb1e VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__}
+C {lab_pin.sym} 3420 460 0 0 {name=l_Xfb1e_A lab=fb1d}
+C {lab_pin.sym} 3500 460 0 1 {name=l_Xfb1e_X lab=fb1}
+C {sky130_stdcells/dlymetal6s6s_1.sym} 100 760 0 0 {name=Xfb2a VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__}
 C {lab_pin.sym} 60 760 0 0 {name=l_Xfb2a_A lab=PH2}
 C {lab_pin.sym} 140 760 0 1 {name=l_Xfb2a_X lab=fb2a}
-T {four stages for 1.3 ns of non-overlap at ff_hot under load} 210 750 0 0 0.2 0.2 {}
-C {sky130_stdcells/clkdlybuf4s50_1.sym} 660 760 0 0 {name=Xfb2b VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__}
+T {five stages for 1.2 ns of non-overlap at ff_hot under load; short-channel cells, since a long-channel delay cell drives its inner node 0.3 V past a rail} 210 750 0 0 0.2 0.2 {}
+C {sky130_stdcells/dlymetal6s6s_1.sym} 660 760 0 0 {name=Xfb2b VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__}
 C {lab_pin.sym} 620 760 0 0 {name=l_Xfb2b_A lab=fb2a}
 C {lab_pin.sym} 700 760 0 1 {name=l_Xfb2b_X lab=fb2b}
-C {sky130_stdcells/clkdlybuf4s50_1.sym} 1220 760 0 0 {name=Xfb2c VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__}
+C {sky130_stdcells/dlymetal6s6s_1.sym} 1220 760 0 0 {name=Xfb2c VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__}
 C {lab_pin.sym} 1180 760 0 0 {name=l_Xfb2c_A lab=fb2b}
 C {lab_pin.sym} 1260 760 0 1 {name=l_Xfb2c_X lab=fb2c}
-C {sky130_stdcells/clkdlybuf4s50_1.sym} 1780 760 0 0 {name=Xfb2d VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__}
+C {sky130_stdcells/dlymetal6s6s_1.sym} 1780 760 0 0 {name=Xfb2d VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__}
 C {lab_pin.sym} 1740 760 0 0 {name=l_Xfb2d_A lab=fb2c}
-C {lab_pin.sym} 1820 760 0 1 {name=l_Xfb2d_X lab=fb2}
+C {lab_pin.sym} 1820 760 0 1 {name=l_Xfb2d_X lab=fb2d}
+C {sky130_stdcells/dlymetal6s6s_1.sym} 2340 760 0 0 {name=Xfb2e VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__}
+C {lab_pin.sym} 2300 760 0 0 {name=l_Xfb2e_A lab=fb2d}
+C {lab_pin.sym} 2380 760 0 1 {name=l_Xfb2e_X lab=fb2}
 T {phase 1 early} 0 1060 0 0 0.4 0.4 {}
 C {sky130_stdcells/clkinv_2.sym} 100 1140 0 0 {name=Xe1a VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__}
 C {lab_pin.sym} 60 1140 0 0 {name=l_Xe1a_A lab=a1}
@@ -84,7 +90,7 @@ T {phase 1 late} 0 1740 0 0 0.4 0.4 {}
 C {sky130_stdcells/clkdlybuf4s25_1.sym} 100 1820 0 0 {name=Xd1 VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__}
 C {lab_pin.sym} 60 1820 0 0 {name=l_Xd1_A lab=a1}
 C {lab_pin.sym} 140 1820 0 1 {name=l_Xd1_X lab=d1}
-T {PH1 falls about 1 ns after PH1E} 210 1810 0 0 0.2 0.2 {}
+T {PH1 falls 0.1 to 0.5 ns after PH1E. Kept at clkdlybuf4s25: with a short-channel delay cell here the tt stress run of sha_sfdr stops in the supply ramp with a time step too small} 210 1810 0 0 0.2 0.2 {}
 C {sky130_stdcells/clkinv_2.sym} 660 1820 0 0 {name=Xl1a VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__}
 C {lab_pin.sym} 620 1820 0 0 {name=l_Xl1a_A lab=d1}
 C {lab_pin.sym} 700 1820 0 1 {name=l_Xl1a_Y lab=l1n}
@@ -124,7 +130,7 @@ T {phase 2 late} 0 3100 0 0 0.4 0.4 {}
 C {sky130_stdcells/clkdlybuf4s25_1.sym} 100 3180 0 0 {name=Xd2 VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__}
 C {lab_pin.sym} 60 3180 0 0 {name=l_Xd2_A lab=a2}
 C {lab_pin.sym} 140 3180 0 1 {name=l_Xd2_X lab=d2}
-T {PH2 falls about 1 ns after PH2E} 210 3170 0 0 0.2 0.2 {}
+T {PH2 falls 0.1 to 0.5 ns after PH2E} 210 3170 0 0 0.2 0.2 {}
 C {sky130_stdcells/clkinv_2.sym} 660 3180 0 0 {name=Xl2a VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__}
 C {lab_pin.sym} 620 3180 0 0 {name=l_Xl2a_A lab=d2}
 C {lab_pin.sym} 700 3180 0 1 {name=l_Xl2a_Y lab=l2n}
