@@ -28,7 +28,7 @@ Clock rows from the converter, run with dlymetal6s6s_1 also in place of Xd1 and 
 | ss_cold | 2.821 | 2.539 | 2.5 | 61.25 | 16.04 | 43.7 |
 | ff_hot | 1.188 | 1.053 | 2.0 | 62.77 | 23.65 | 33.7 |
 
-On the committed design (clkdlybuf4s25_1 at Xd1 and Xd2) only the first 2 us of the converter deck were run at ff_hot, with the edge order taken from the fifth cycle on: nonoverlap_ns 1.226, flash1_before_amplify_ns 1.153. Xd1 and Xd2 are not in the non-overlap path (PH1 falling, feedback, NOR2, PH2E rising), and they only delay the rise of the late phase, which adds to flash1_before_amplify_ns. SHORT_CALIBRATION
+On the committed design (clkdlybuf4s25_1 at Xd1 and Xd2) only the first 2 us of the converter deck were run at ff_hot, with the edge order taken from the fifth cycle on: nonoverlap_ns 1.226, flash1_before_amplify_ns 1.153. Xd1 and Xd2 are not in the non-overlap path (PH1 falling, feedback, NOR2, PH2E rising), and they only delay the rise of the late phase, which adds to flash1_before_amplify_ns. The same cut on the design of the table read 1.202 and 1.077 ns at ff_hot, 0.014 and 0.024 ns above its full run.
 
 ## Design as run
 
