@@ -57,7 +57,7 @@ pending:
 
 # shortest bench of each block at the crossings of the specification's ranges, outside CI
 CROSSINGS := ss_hot_low,ff_hot_low,ss_passives_low,ff_passives_high
-CROSSING_BENCHES := switch_ron loops comparator_offset subadc_thresholds mdac1_residue sha_sfdr
+CROSSING_BENCHES := converter switch_ron loops comparator_offset subadc_thresholds mdac1_residue
 CROSSING_JOBS ?= 2
 
 crossings: setup netlists layout

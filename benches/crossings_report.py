@@ -7,6 +7,7 @@ import sys
 from pathlib import Path
 
 BLOCKS = {
+    "converter": "clockgen under its real loads, with the whole converter",
     "switch_ron": "bootstrap_switch",
     "loops": "ota",
     "comparator_offset": "comparator",
