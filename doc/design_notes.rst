@@ -318,34 +318,45 @@ is a low-Vt device whose gate swings between VSS and VDD.
 Clock generator
 ---------------
 
-``clockgen`` is built from sky130_fd_sc_hd cells only. Two cross-coupled NOR
-gates make the non-overlapping phases, each fed back through two clkdlybuf4s50
-delay cells from the final phase output, so a phase rises only after the other
-has fallen at its driver. The early phase (PH1E, PH2E) is tapped two inverters
-after the NOR, and the late phase (PH1, PH2) after a clkdlybuf4s25, so the top
-plates open about 0.3 ns (ff_hot) to 0.5 ns (ss_cold) before the bottom plates.
-The comparator clocks are the inverted early phases through a clkdlybuf4s15, so
-CK2 rises 0.5 to 1.3 ns after PH2E falls and CK1 as long after PH1E falls.
+``clockgen`` is built from sky130_fd_sc_hd cells only (460 devices). Two
+cross-coupled NOR2 gates make the non-overlapping phases. Each is fed back
+through five dlymetal6s6s_1 delay cells from the final, loaded late phase, so a
+phase rises only after the other has fallen at its switches. The delay cells
+are short-channel cells. A long-channel delay cell such as clkdlybuf4s50 drives
+its inner node 0.3 V past a rail at ff_hot, which puts 2.28 V on two of its
+devices.
+
+The early phase (PH1E, PH2E) is tapped after the NOR through small inverters,
+and the late phase (PH1, PH2) follows it through a clkdlybuf4s25, so the top
+plates open 0.1 to 0.5 ns before the bottom plates. The drivers are sized to
+their measured gate loads: PH1 and PH2 on clkinv_8, PH1B and PH2B on clkinv_16,
+PH1E on clkinv_4, PH1EB on clkinv_8, PH2E and PH2EB on clkinv_2. Each phase
+carries an estimated wire load (60 fF, and 40 fF on PH2E and PH2EB, which run
+to MDAC1 only). The comparator clocks are the inverted early phases through a
+clkdlybuf4s15 and a clock buffer, CK2 (29 comparators) on a clkbuf_16 and CK1
+(14 comparators) on a clkbuf_8, so both rise in under 0.5 ns at ss_cold.
+
+The figures below are printed by the ``converter`` bench under the real loads.
 
 .. list-table::
    :header-rows: 1
 
-   * - Figure (standalone, 1 pF on each phase)
+   * - Figure (converter bench)
      - tt
      - ss_cold
      - ff_hot
-   * - Non-overlap, PH1 falling to PH2E rising
-     - 1.32 ns
-     - 2.31 ns
-     - 1.02 ns
-   * - PH1E falling to PH1 falling
-     - 0.34 ns
-     - 0.52 ns
-     - 0.27 ns
+   * - Non-overlap, late phase falling to the other early phase rising
+     - NOV_TT
+     - NOV_SS
+     - NOV_FF
+   * - Last FLASH1 output change to the start of MDAC1's amplify phase
+     - F1_TT
+     - F1_SS
+     - F1_FF
    * - PH2E falling to CK2 rising
-     - 0.62 ns
-     - 1.25 ns
-     - 0.52 ns
+     - CK2_TT
+     - CK2_SS
+     - CK2_FF
 
 Correction logic
 ----------------
@@ -380,3 +391,42 @@ registered on the rising edge.
 
 Each stage code is d = sum(P_i + N_i) - 7 and the flash code is the number of
 ones, so CODE = 512 + 64 d1 + 8 d2 + d3 - 8, clipped to 0..1023.
+
+Testbenches
+-----------
+
+The converter bench ramps the supply in 0.5 us and starts the clock at 0.6 us.
+A power-on reset follows the supply through 1 kohm and is released at 0.65 us,
+between clock phases, so every OTA starts with its outputs and CMFB at their
+settled charge. The 64-conversion record (31 cycles of the input, 4.84 MHz,
+1 Vpp) starts 4 cycles after the first clock edge. ``startup_cycles`` checks
+every phase of the run, so a slower start-up would still show in full. Every
+flash output drives a sky130_fd_sc_hd__dfxtp_1 register, as it will drive the
+correction logic: FLASH1 and FLASH3 on a clkinv_1 copy of CLK (falling edge),
+FLASH2 on CLK. The codes are formed in Icarus by ``rtl/dcl.sv`` from the latch
+outputs at the register clock edges, less the register setup time from the
+kit's Liberty at that corner, so a late decision shows as a wrong code.
+
+``mdac1_residue`` drives stage 1 with MDAC2, FLASH2 and the FLASH3 input
+capacitance as its load, from the same supply ramp and power-on reset. Its 30
+test inputs lie 5 mV inside the edges of the 15 sub-ranges. The negative ones
+are applied from the bottom up between the positive ones from the middle up, so
+each input follows one at the other end of the range, and three warm-up cycles
+replay the last three inputs. It also prints the FLASH1 settling margin, which
+is larger than the converter's because every input is 5 mV from a threshold.
+
+``sha_sfdr`` reads the SHA output at the end of 128 hold phases (63 cycles of
+the input, 4.92 MHz) with stage 1 as its load, from the sixth clock edge on.
+The FLASH1 registers are left out of this run, because with them the held
+samples moved by no more than the scatter between two runs
+(``runs/settings.md``). A second, 8-cycle
+run with every node saved and the registers in place gives the largest voltage
+on every thin device (0.5 ns largest step, Gear integration). ``make
+kit-stress`` repeats that run with every standard cell from its extracted
+layout.
+
+The transient settings of each bench were chosen from a comparison of its
+figures at two settings (``runs/settings.md``). The converter, ``sha_sfdr``
+and ``mdac1_residue`` run with a 4 ns largest step, reltol 1e-3 and
+trapezoidal integration, and the converter also with vntol 1e-4. ngspice runs
+on one thread.

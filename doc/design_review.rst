@@ -263,7 +263,17 @@ first 15 cycles of the converter at tt with a ``.tran`` step of 0.5 ns and of
      - CI took 58 minutes on 8 cores, and its runs summed to about 300 CPU
        minutes. On a 2-core machine that is about 150 minutes, over CI's
        120-minute limit.
-     - CPU_FIX
+     - Each bench's step, tolerances and method were chosen from a measured
+       comparison at two settings (``runs/settings.md``). The converter
+       record starts 4 cycles after the first clock edge, the residue bench
+       starts from the power-on reset with three warm-up inputs from its own
+       order, and neither the residue bench nor the SHA spectrum run carries
+       the correction logic registers. The budgets are still missed after three
+       attempts each (converter 27.7 to 37.8 CPU minutes a corner against 20,
+       ``sha_sfdr`` 22.3 to 27.1 against 10, ``mdac1_residue`` 8.1 to 11.1
+       against 5), because every time point evaluates the real load of the next
+       stage and the clock generator. The budget stays open in
+       ``signoff/pending``.
      - ``runs/cpu.md`` and the CI time in ``runs/ci.md``. The model's
        characterisation budget is met with the model.
    * - S4
@@ -289,7 +299,16 @@ first 15 cycles of the converter at tt with a ``.tran`` step of 0.5 ns and of
        nodes of the comparator's set-reset latch, the DAC decoder and the
        clock generator swung past the rails and failed the device-voltage row
        on a modelling error.
-     - VOLTAGE_FIX
+     - The comparator's set-reset latch and the DAC decoder are own gates with
+       junction areas, the decoder one leaf cell that both MDACs use through
+       the stage level, and a resistor between the preamplifier outputs keeps
+       them under VDD during the latch reset. The clock generator's feedback
+       uses short-channel delay cells. ``make kit-stress`` repeats the stress
+       run with every standard cell from its extracted layout. The row is
+       still missed at tt and ff_hot in the kit's own cells: the correction
+       logic register (dfxtp_1) lifts an isolated master-latch node to 2.24 V
+       at ff_hot from its extracted layout, and the clock generator reads
+       2.13 V there. Own cells read 1.86 V at tt and 2.04 V at ff_hot.
      - ``thin_device_voltage`` at every corner.
    * - S7
      - minor

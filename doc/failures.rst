@@ -36,6 +36,23 @@ Early phases without wire loads
    carry 60 fF and PH2E and PH2EB 40 fF of estimated wire load, as the other
    phases do.
 
+Long-channel delay cells drive their inner node past a rail
+   The clkdlybuf4s50 holds two inverters of 0.5 um long devices between
+   short-channel input and output inverters. At ff_hot the fast edge of the
+   first inverter couples through the large gate capacitance of the second
+   stage and then of the third, and the inner node is driven to -0.30 V before
+   the weak long PMOS can hold it, which puts 2.28 V on two PMOS devices. The
+   same run at a 5 ps step, with Gear and with trapezoidal integration, also
+   reads 2.28 V, so the effect is physical. Five dlymetal6s6s_1 (short-channel)
+   in each feedback path replace the four clkdlybuf4s50 and read 2.08 V.
+
+Short-channel delay cell after the early phase stops the stress run
+   With a short-channel delay cell (dlymetal6s6s_1, dlygate4sd1_1 and four
+   others) in place of the clkdlybuf4s25 between the early and the late phase,
+   the ``sha_sfdr`` stress run at tt stopped at 236 ns, during the supply
+   ramp, with a time step too small at PH1. The clkdlybuf4s25 is kept there,
+   and the run completes at every corner. It costs 0.05 V at ff_hot.
+
 Bootstrap switch and SHA front end
 ----------------------------------
 
@@ -301,3 +318,15 @@ Spectrum scatter from the time steps
    about 1 dB cannot be told from this scatter with one run each, so settings
    of ``sha_sfdr`` are judged on the held samples as well.
 
+Looser tolerances delay the start-up count
+   With reltol 2e-3 (or trtol 10) the MDAC2 output common mode at its first
+   amplify phase read 15 to 18 mV off VCM, against 1.3 mV at reltol 1e-3, so
+   the converter's start-up count went from 2 to 4 cycles and one code
+   changed. The settling of the switched-capacitor CMFB just after the reset
+   release is not resolved at the looser setting. The converter keeps reltol
+   1e-3 and the default trtol.
+
+Converter runs stopped for memory
+   A converter run holds 2.2 GB, and with about 14 simulations on the machine
+   the kernel stopped one for lack of memory. At most one simulation a core
+   runs at a time, which leaves the 8-core machine about 5 GB spare.
