@@ -44,7 +44,7 @@ Figures not yet met, and every part not built yet, are listed in `signoff/pendin
 
 The project needs the tools of the chip machine on PATH: ngspice, xschem, Magic, KLayout, Icarus Verilog and `signoff`, the sign-off command. It also needs the SKY130 kit under `$PDK_ROOT` and Python 3 with numpy, scipy and pytest, which the commands below install.
 
-Run the converter at the typical corner and print its codes and SNDR. This also installs the Python packages, builds the netlists and draws the front end, and the simulation takes about TIME_SIM minutes on one core:
+Run the converter at the typical corner and print its codes and SNDR. This also installs the Python packages, builds the netlists and draws the front end, and the simulation takes about 30 minutes on one core:
 
     make sim
 
