@@ -336,7 +336,8 @@ to MDAC1 only). The comparator clocks are the inverted early phases through a
 clkdlybuf4s15 and a clock buffer, CK2 (29 comparators) on a clkbuf_16 and CK1
 (14 comparators) on a clkbuf_8, so both rise in under 0.5 ns at ss_cold.
 
-The figures below are printed by the ``converter`` bench under the real loads.
+The figures below are printed by the ``converter`` bench under the real loads,
+in the CI run recorded in ``runs/ci.md``.
 
 .. list-table::
    :header-rows: 1
@@ -346,17 +347,17 @@ The figures below are printed by the ``converter`` bench under the real loads.
      - ss_cold
      - ff_hot
    * - Non-overlap, late phase falling to the other early phase rising
-     - NOV_TT
-     - NOV_SS
-     - NOV_FF
+     - 1.59 ns
+     - 2.84 ns
+     - 1.19 ns
    * - Last FLASH1 output change to the start of MDAC1's amplify phase
-     - F1_TT
-     - F1_SS
-     - F1_FF
+     - 1.45 ns
+     - 2.64 ns
+     - 1.12 ns
    * - PH2E falling to CK2 rising
-     - CK2_TT
-     - CK2_SS
-     - CK2_FF
+     - 0.38 ns
+     - 0.73 ns
+     - 0.31 ns
 
 Correction logic
 ----------------

@@ -194,6 +194,19 @@ Preamplifier outputs lifted past VDD by the latch reset
    drains lost their own reset devices and precharge through the cross-coupled
    pair, and the reset devices are narrow.
 
+Kit flip-flops lift their master latch node above VDD (open)
+   In every sky130_fd_sc_hd flip-flop the master latch feedback is a PMOS
+   driven by the latch inverter in series with a clocked PMOS. While the master
+   is open and its node falls, both devices turn off and the rising inverter
+   output couples onto the node between them, which reaches 2.26 V at ff_hot
+   (dfxtp_1, extracted) and stays there for nanoseconds. Thirteen flip-flop
+   types read 2.13 to 2.28 V extracted and 2.17 to 2.35 V from the kit SPICE,
+   and moving the capture edge only moves the peak. The correction logic
+   registers on the FLASH1 outputs therefore set the device-voltage figure.
+   A register with transmission-gate feedback, tried in a local deck, reached
+   2.07 V at a 5 ps step, so an own register cell with every inner node at a
+   higher fan-out is the route left.
+
 Standard-cell stacks kicked past the rails
    The kit's standard-cell SPICE carries no junction areas, so the node
    between two series devices (the NOR2 of the set-reset latch, the NAND3 of

@@ -15,28 +15,17 @@ The clock, the references (VREFP 1.156 V, VREFN 0.644 V, VCM 0.9 V), the OTA inp
 
 ## Results
 
-Every figure below comes from the schematic (xschem netlists with junction areas and estimated wire loads), from one run of `signoff run signoff/adc.toml` on a clean clone of commit 0eebe09 (the CI run recorded in `runs/ci.md`). Nothing is drawn yet and the model is not built, so no figure comes from an extracted layout or from the model.
+The figures below come from one run of `.ci/run` on a clean clone of commit CI_COMMIT (`runs/ci.md`), which runs `signoff run signoff/frontend.toml` and `signoff run signoff/adc.toml`. The front end (both bootstrap switches, the sampling switches and the SHA capacitors) is simulated from its extracted layout with coupling capacitance, and every other block from its schematic (xschem netlists with junction areas and estimated wire loads). The model is not built yet, so no figure comes from it.
 
-| Row | Limit | tt | ss_cold | ff_hot | Status |
-|---|---|---|---|---|---|
-| SNDR, 64 transistor conversions (converter) | >= 55 dB | 61.9 dB | 61.5 dB | 62.5 dB | met |
-| SFDR of the converter codes (information) | | 67.1 dB | 67.6 dB | 69.5 dB | |
-| Power, converter (tt only) | <= 36 mW | 19.7 mW | 16.0 mW | 23.6 mW | met |
-| Start-up (converter) | <= 8 cycles | 10.0 | 10.0 | 9.0 | open |
-| SHA output SFDR, full scale (sha_sfdr) | >= 68 dB | 100.5 dB | 87.3 dB | 96.6 dB | met on the schematic, layout not drawn |
-| Thin-device voltage in that run | <= 2.05 V | 2.62 V | 2.10 V | 2.52 V | open |
-| OTA DC gain in the MDAC1 loop (loops) | >= 72 dB | 82.9 dB | 84.3 dB | 80.8 dB | met |
-| Phase margin SHA / MDAC1 / MDAC2 | >= 60 deg | 73.5 / 93.2 / 93.3 | 62.4 / 105.5 / 102.4 | 70.3 / 90.8 / 91.3 | met |
-| CM loop margin SHA / MDAC1 / MDAC2 | >= 45 deg | 93.5 / 97.6 / 99.1 | 80.3 / 90.3 / 93.6 | 101.0 / 104.8 / 105.9 | met |
-| OTA swing at 72 dB, per side (project row) | >= 0.30 V | 0.50 V | 0.50 V | 0.50 V | met |
-| MDAC1 residue error, every sub-range (mdac1_residue) | <= 3 mV | 0.39 mV | 1.28 mV | 0.57 mV | met |
-| Comparator offset sigma, 40 samples, T2/T30 | <= 8 mV | 4.59 mV | 4.58 mV | 4.58 mV | met |
-| FLASH1 systematic threshold error (project row) | <= 4 mV | 2.38 mV | 2.88 mV | 2.38 mV | met |
-| Sampling switch Ron, largest / spread (project rows) | <= 40 / 5 ohm | 20.5 / 0.41 | 21.7 / 0.37 | 21.1 / 0.39 | met |
-| MDAC1 settling error after a VR step (project row) | <= 0.7 mV | 0.04 mV | 0.17 mV | 0.04 mV | met |
-| Model SNDR, model agreement, logic, flow | | | | | not built |
+| Row | Limit | tt | ss_cold | ff_hot | Source | Status |
+|---|---|---|---|---|---|---|
+ROWS
 
 The SHA spectrum bench samples the SHA output at the end of each hold phase with MDAC1 and FLASH1 as its load. Transient simulation in ngspice is noiseless, so the SNDR figures hold no thermal noise. The noise estimate from `.noise` is not made yet.
+
+The drawn front end measures 205 x 136 um (27,880 um2, signoff's `sha_frontend.area_um2`) and passes DRC and LVS in `signoff/frontend.toml`.
+
+![front end layout](doc/sha_frontend.png)
 
 Figures not yet met, and every part not built yet, are listed in `signoff/pending`, which CI prints.
 
