@@ -57,7 +57,7 @@ def main():
     print(f"""# Crossings
 
 The shortest bench of each block was run once at each crossing of the specification's ranges, outside CI,
-on the schematic, by `make crossings` on commit {commit}. This file is written by `benches/crossings_report.py`
+on the schematic with the front end from its extracted layout, by `make crossings` on commit {commit}. This file is written by `benches/crossings_report.py`
 from that run:
 
     signoff sim benches/crossings.toml {' '.join(benches)} --corner {','.join(corners)}

@@ -272,8 +272,8 @@ first 15 cycles of the converter at tt with a ``.tran`` step of 0.5 ns and of
        attempts each (converter 27.7 to 37.8 CPU minutes a corner against 20,
        ``sha_sfdr`` 22.3 to 27.1 against 10, ``mdac1_residue`` 8.1 to 11.1
        against 5), because every time point evaluates the real load of the next
-       stage and the clock generator. The budget stays open in
-       ``signoff/pending``.
+       stage and the clock generator. CI on commit a8e1c11 used 273 CPU
+       minutes. The budget stays open in ``signoff/pending``.
      - ``runs/cpu.md`` and the CI time in ``runs/ci.md``. The model's
        characterisation budget is met with the model.
    * - S4
@@ -308,7 +308,9 @@ first 15 cycles of the converter at tt with a ``.tran`` step of 0.5 ns and of
        still missed at tt and ff_hot in the kit's own cells: the correction
        logic register (dfxtp_1) lifts an isolated master-latch node to 2.24 V
        at ff_hot from its extracted layout, and the clock generator reads
-       2.13 V there. Own cells read 1.86 V at tt and 2.04 V at ff_hot.
+       2.12 V there. Every kit flip-flop tried (thirteen types) lifts the same
+       node by 0.2 to 0.3 V. Own cells read 1.86 V at tt, 1.74 V at ss_cold
+       and 2.04 V at ff_hot. The row stays open after three attempts.
      - ``thin_device_voltage`` at every corner.
    * - S7
      - minor

@@ -15,11 +15,31 @@ The clock, the references (VREFP 1.156 V, VREFN 0.644 V, VCM 0.9 V), the OTA inp
 
 ## Results
 
-The figures below come from one run of `.ci/run` on a clean clone of commit CI_COMMIT (`runs/ci.md`), which runs `signoff run signoff/frontend.toml` and `signoff run signoff/adc.toml`. The front end (both bootstrap switches, the sampling switches and the SHA capacitors) is simulated from its extracted layout with coupling capacitance, and every other block from its schematic (xschem netlists with junction areas and estimated wire loads). The model is not built yet, so no figure comes from it.
+The figures below come from one run of `.ci/run` on a clean clone of commit a8e1c11 (`runs/ci.md`), which runs `signoff run signoff/frontend.toml` and `signoff run signoff/adc.toml`. The front end (both bootstrap switches, the sampling switches and the SHA capacitors) is simulated from its extracted layout with coupling capacitance, and every other block from its schematic (xschem netlists with junction areas and estimated wire loads). The model is not built yet, so no figure comes from it.
 
 | Row | Limit | tt | ss_cold | ff_hot | Source | Status |
 |---|---|---|---|---|---|---|
-ROWS
+| SNDR, 64 transistor conversions (converter) | >= 55 dB | 62.3 dB | 61.0 dB | 62.8 dB | schematic, extracted front end | met |
+| SFDR of the converter codes (information) |  | 69.0 dB | 66.8 dB | 70.7 dB | schematic, extracted front end |  |
+| Power, converter (tt only) | <= 36 mW | 19.8 mW | 16.0 mW | 23.6 mW | schematic, extracted front end | met |
+| Start-up from the supply ramp (converter) | <= 8 cycles | 2.0 | 2.5 | 3.0 | schematic, extracted front end | met |
+| Clock non-overlap under the real loads (project row) | >= 1.0 ns | 1.59 ns | 2.84 ns | 1.19 ns | schematic, extracted front end | met |
+| FLASH1 settled before MDAC1 amplifies (project row) | >= 0.3 ns | 1.45 ns | 2.64 ns | 1.12 ns | schematic, extracted front end | met |
+| SHA output SFDR, full scale (sha_sfdr) | >= 68 dB | 78.8 dB | 71.4 dB | 92.1 dB | extracted front end | met; 74 dB stretch missed at ss_cold |
+| Thin-device voltage in that run, every device | <= 2.05 V | 2.31 V | 2.05 V | 2.34 V | extracted front end, kit SPICE | open (correction logic registers) |
+| Thin-device voltage, own cells only (information) |  | 1.86 V | 1.74 V | 2.04 V | extracted front end |  |
+| OTA DC gain in the MDAC1 loop (loops) | >= 72 dB | 82.9 dB | 84.3 dB | 80.8 dB | schematic | met |
+| Phase margin SHA / MDAC1 / MDAC2 | >= 60 deg | 73.4 / 93.2 / 93.2 | 62.3 / 105.5 / 102.4 | 70.3 / 90.8 / 91.3 | schematic | met |
+| CM loop margin SHA / MDAC1 / MDAC2 | >= 45 deg | 93.5 / 97.6 / 99.1 | 80.3 / 90.3 / 93.6 | 101.0 / 104.8 / 105.9 | schematic | met |
+| CMFB replica amplifier phase margin | >= 45 deg | 82.8 deg | 83.9 deg | 82.5 deg | schematic | met |
+| OTA swing at 72 dB, per side (project row) | >= 0.30 V | 0.65 V | 0.56 V | 0.66 V | schematic | met |
+| MDAC1 residue error, every sub-range (mdac1_residue) | <= 3 mV | 0.67 mV | 1.05 mV | 0.94 mV | schematic | met |
+| Comparator offset sigma, 40 samples, T2/T30 | <= 8 mV | 5.06 mV | 5.08 mV | 5.13 mV | schematic | met |
+| FLASH1 systematic threshold error (project row) | <= 4 mV | 2.38 mV | 2.88 mV | 2.13 mV | schematic | met |
+| Sampling switch Ron, largest / spread, drawn front end (frontend.toml) | <= 40 / 5 ohm | 20.1 / 0.40 | 21.4 / 0.31 | 20.7 / 0.39 | extracted front end | met |
+| Sampling switch Ron, largest / spread, switch alone (project rows) | <= 40 / 5 ohm | 20.4 / 0.41 | 21.6 / 0.39 | 21.1 / 0.39 | schematic | met |
+| MDAC1 settling error after a VR step (project row) | <= 0.7 mV | 0.04 mV | 0.17 mV | 0.04 mV | schematic | met |
+| Model SNDR, model agreement, logic, flow |  |  |  |  |  | not built |
 
 The SHA spectrum bench samples the SHA output at the end of each hold phase with MDAC1 and FLASH1 as its load. Transient simulation in ngspice is noiseless, so the SNDR figures hold no thermal noise. The noise estimate from `.noise` is not made yet.
 

@@ -4,5 +4,7 @@
 |---|---|---|---|---|
 | 0eebe09 | 2026-12-20 18:55 UTC | 58 | SIGNOFF FAIL | `.ci/run` on a clean clone with an empty HOME and a copy of shared/ beside it, 8 cores. 18 of 28 spec items passed. thin_device_voltage (2.62 V at tt) and converter_startup (10 cycles at tt) failed and were not yet in `signoff/pending`; they were added with their figures after this run. The other eight failures are the rows of parts not built (model, logic, flow), which were listed. |
 | ab4a700 | 2026-12-20 19:56 UTC | 58 | SIGNOFF OPEN, exit 0 | the same figures; every failure is on `signoff/pending`. |
+| c3d89e3 | 2026-12-21 | 52 | SIGNOFF FAIL, exit 1 | the converter bench stopped on a missing vector (the boost capacitors probed through a hierarchy that the extracted front end does not have), and `sha_sfdr` at tt ran past its 50-minute limit with eight runs on the machine. |
+| a8e1c11 | 2026-12-21 08:20 UTC | 71 | frontend SIGNOFF PASS; adc SIGNOFF OPEN, exit 0 | `.ci/run` on a clean clone with an empty HOME and `shared/` beside it, pinned to 4 cores (`taskset -c 0-3`) while `make crossings` ran on the other 4. 273 CPU minutes. adc: 22 of 31 spec items passed; the nine open items are `thin_device_voltage` and the eight rows of the model, logic and flow, all on `signoff/pending`. The ladder fault was caught. |
 
-The run is over the 30-minute aim. The converter bench takes 33 to 39 CPU minutes a corner (`runs/converter_time.md`), the SHA spectrum bench and the residue bench each about 25 to 30, and signoff runs them side by side on the 8 cores.
+The runs are over the 30-minute aim and the 160-CPU-minute budget. The converter bench takes 28 to 38 CPU minutes a corner, the SHA spectrum bench 22 to 27 and the residue bench 8 to 11 (`runs/cpu.md`), and signoff runs them side by side.

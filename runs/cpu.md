@@ -19,16 +19,19 @@ Every figure is the CPU time of one corner on one thread, in minutes. The conver
 
 | Bench | tt | ss_cold | ff_hot | Budget | Run |
 |---|---|---|---|---|---|
-| `converter` | 29.1 | 37.8 | 27.7 | 20 | commit 8023765 with 4 warm-up cycles and vntol 1e-4, `signoff sim -j 1`, two runs at a time (37.1 at tt with the committed 10 warm-up cycles) |
+| `converter` | 29.1 | 37.8 | 27.7 | 20 | commit 8023765 with the bench of fe11102 (4 warm-up cycles, vntol 1e-4), `signoff sim -j 1`, two runs at a time (37.1 at tt with 10 warm-up cycles) |
+| `converter`, in CI | 36.5 | 45.9 | 33.0 | 20 | `.ci/run` on commit a8e1c11 (460-device clock generator), 4 cores shared with a crossings run of 4 jobs, printed `cpu_minutes` |
 | `sha_sfdr` | 23.87 | 27.07 | 22.33 | 10 | commit 07cd9fd, extracted front end (34.39 at tt on 8023765) |
+| `sha_sfdr`, in CI | 29.9 | 36.3 | 28.3 | 10 | the same CI run |
 | `mdac1_residue` | 8.67 | 11.10 | 8.12 | 5 | deck of commit 3deebed (14.58 at tt on 8023765) |
 | `loops` | 1.44 | 1.65 | 1.38 | 3 | commit 9bff8a5 |
 | `ota_settling` | 0.69 | | | 3 | commit 9bff8a5, 0.5 ns step |
 | `subadc_thresholds` | 2.24 | | | 3 | commit 9bff8a5 |
 | `switch_ron` | 0.11 | | | 3 | commit 9bff8a5, 100 ps step |
 | `comparator_offset` | 2.52 | | | 5 | commit 978fb93, 50 ps step |
+| `frontend_ron` (frontend.toml) | 1.23 | 1.23 | 0.97 | 3 | commit b1c840b, extracted front end |
 
-The runs on f153fba hold dfrtp_1 and dfrtn_1 registers (28 devices each) on the flash outputs, and the later ones dfxtp_1 (24 devices) with one clkinv_1 for the falling edge. The clock generator held 354 devices in these runs except the converter at ss_cold and `sha_sfdr`, which ran on the final 404-device one (commit 0846777 and later).
+The short benches together took 13.4 CPU minutes over the three corners (`signoff sim` of loops, ota_settling, subadc_thresholds, switch_ron and comparator_offset with `-j 2` on commit 8023765). The planted ladder fault repeats `subadc_thresholds` at the three corners. The whole CI run on commit a8e1c11 took 71 minutes on 4 cores and 273 CPU minutes, against the 160-minute budget, and its CPU figures are inflated by the other jobs on the machine (up to 20% for identical work). On a 2-core machine the same work would take about 110 to 135 minutes, so CI does not yet fit well inside its 120-minute limit there.
 
 ## Where the time goes
 
@@ -38,8 +41,8 @@ Most points fall in the 5 ns after each clock edge (about 55 of them), where the
 
 | Bench | Devices | Largest blocks |
 |---|---|---|
-| `converter` | 3,461 MOS | comparators 1,118, registers 1,035, DAC decoders 434, clock generator 404, MDACs 188, OTAs 174, front end 108 |
+| `converter` | 3,517 MOS | comparators 1,118, registers 1,035, clock generator 460, DAC decoders 434, MDACs 188, OTAs 174, front end 108 |
 | `sha_sfdr` spectrum run | about 1,300 | FLASH1 420, clock generator 404, DAC decoders 217, SHA and MDAC1 OTAs 116, MDAC1 94 |
 | `mdac1_residue` | about 1,930 | the two sub-ADCs 840, the two MDACs 636, clock generator 404 |
 
-The converter, `sha_sfdr` and `mdac1_residue` therefore stay over their budgets with the registers in place. The planned own gates in the comparators and DAC decoders reduce the device count, and each 100 devices saved is worth 3 to 4% of these benches.
+The converter, `sha_sfdr` and `mdac1_residue` therefore stay over their budgets, each after three attempts (`runs/attempts/`). Each 100 devices saved is worth 3 to 4% of these benches.
