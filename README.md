@@ -11,7 +11,7 @@ vantage-pipe is a 10-bit, 10 MS/s pipelined analog-to-digital converter for SKY1
  CLK ─► CLOCKGEN ─► PH1 PH1E PH2 PH2E and complements, CK1 CK2
 ```
 
-The clock, the references (VREFP 1.156 V, VREFN 0.644 V, VCM 0.9 V), the OTA input common mode (VCMI 0.6 V) and one 40 uA bias current for each OTA come from the testbench.
+The clock, the power-on reset, the references (VREFP 1.156 V, VREFN 0.644 V, VCM 0.9 V), the OTA input common mode (VCMI 0.6 V) and one 40 uA bias current for each OTA come from the testbench.
 
 ## Results
 
