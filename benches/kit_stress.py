@@ -58,20 +58,9 @@ def main():
     except FileNotFoundError as error:
         fail(str(error))
     base = netlist.replace_subcircuits(base, bench_cells)
-    stop = sha_sfdr.FIRST_EDGE + sha_sfdr.STRESS_CYCLES * sha_sfdr.PERIOD
-    start = stop - sha_sfdr.STRESS_SAVED * sha_sfdr.PERIOD
-    waves = simulate(folder, "stress", base + f""".options method=gear
-.tran 0.5n {stop:.6g} {start:.6g} uic
-.save all
-.control
-run
-write stress.raw
-.endc
-.end
-""")
+    waves = simulate(folder, "stress", sha_sfdr.stress_deck(base))
 
-    texts = [cells.read_text()] + [(ROOT / "spice" / name).read_text() for name in ("sha.spice", "stage.spice", "subadc.spice")]
-    parsed = netlist.parse_netlist(*texts, (folder / "stress.sp").read_text(), deck=False)
+    parsed = sha_sfdr.stress_netlist(folder, cells.read_text())
     every = stress.device_stress(waves, netlist.mos_devices(parsed, opaque=["sky130_fd_pr__*"]), time=waves["time"])
     for name in [*replacements, *bench_cells]:
         del parsed.subcircuits[name]

@@ -63,6 +63,29 @@ xloadn r1n 0 sky130_fd_pr__cap_mim_m3_1 W=20.5 L=20.5 MF=1 m=1
 """
 
 
+def stress_deck(base):
+    """The short run with every node saved that gives the largest voltage on each device."""
+    stop = FIRST_EDGE + STRESS_CYCLES * PERIOD
+    start = stop - STRESS_SAVED * PERIOD
+    # gear integration, since trapezoidal steps ring point to point on small logic nodes and read as overshoot past the rails
+    return base + f""".options method=gear
+.tran {STRESS_STEP} {stop:.6g} {start:.6g} uic
+.save all
+.control
+set num_threads=1
+run
+write stress.raw
+.endc
+.end
+"""
+
+
+def stress_netlist(folder, cells):
+    """The stress run's deck parsed with the cells it was run with and the levels above them."""
+    texts = [cells] + [(ROOT / "spice" / name).read_text() for name in ("sha.spice", "stage.spice", "subadc.spice")]
+    return netlist.parse_netlist(*texts, (Path(folder) / "stress.sp").read_text(), deck=False)
+
+
 def cpu_minutes():
     used = os.times()
     return (used.children_user + used.children_system) / 60
@@ -94,22 +117,8 @@ write spectrum.raw
     result = spectrum.coherent_spectrum(held, SAMPLES, CYCLES)
 
     # device stress on every node
-    stop = FIRST_EDGE + STRESS_CYCLES * PERIOD
-    start = stop - STRESS_SAVED * PERIOD
-    # gear integration, since trapezoidal steps ring point to point on small logic nodes and read as overshoot past the rails
-    stressed = simulate(folder, "stress", base + f""".options method=gear
-.tran {STRESS_STEP} {stop:.6g} {start:.6g} uic
-.save all
-.control
-set num_threads=1
-run
-write stress.raw
-.endc
-.end
-""")
-    texts = [Path(environment["SIGNOFF_NETLIST"]).read_text()]
-    texts += [(ROOT / "spice" / name).read_text() for name in ("sha.spice", "stage.spice", "subadc.spice")]
-    parsed = netlist.parse_netlist(*texts, (folder / "stress.sp").read_text(), deck=False)
+    stressed = simulate(folder, "stress", stress_deck(base))
+    parsed = stress_netlist(folder, Path(environment["SIGNOFF_NETLIST"]).read_text())
     devices = netlist.mos_devices(parsed, opaque=["sky130_fd_pr__*"])
     report = stress.device_stress(stressed, devices, time=stressed["time"])
 
