@@ -185,7 +185,8 @@ KLayout deck and Magic's full rules, LVS against the schematic, and the sampling
 switch on-resistance and its spread on the extracted netlist. In
 ``signoff/adc.toml`` the front end is simulated from its extracted layout with
 coupling capacitance, so ``sha_sfdr``, the device-voltage row and the converter
-see the drawn front end. The extraction shows 343 fF from top to bottom plate of
+see the drawn front end. The extraction (``signoff run signoff/frontend.toml`` on
+commit b1c840b, tt) shows 343 fF from top to bottom plate of
 each boost capacitor beside its 7.2 pF, and 77 fF between the top and bottom
 plate lines of each sampling capacitor, which flips with it and adds no gain
 error. The P and N values agree within 0.3%.

@@ -269,7 +269,8 @@ first 15 cycles of the converter at tt with a ``.tran`` step of 0.5 ns and of
        starts from the power-on reset with three warm-up inputs from its own
        order, and neither the residue bench nor the SHA spectrum run carries
        the correction logic registers. The budgets are still missed after three
-       attempts each (converter 27.7 to 37.8 CPU minutes a corner against 20,
+       attempts each (``runs/cpu.md``, schematic, the front end extracted in the
+       converter and ``sha_sfdr``: converter 27.7 to 37.8 CPU minutes a corner against 20,
        ``sha_sfdr`` 22.3 to 27.1 against 10, ``mdac1_residue`` 8.1 to 11.1
        against 5), because every time point evaluates the real load of the next
        stage and the clock generator. CI on commit a8e1c11 used 273 CPU
@@ -309,7 +310,8 @@ first 15 cycles of the converter at tt with a ``.tran`` step of 0.5 ns and of
        logic register (dfxtp_1) lifts an isolated master-latch node to 2.24 V
        at ff_hot from its extracted layout, and the clock generator reads
        2.12 V there. Every kit flip-flop tried (thirteen types) lifts the same
-       node by 0.2 to 0.3 V. Own cells read 1.86 V at tt, 1.74 V at ss_cold
+       node by 0.2 to 0.3 V. In the CI run on commit a8e1c11 (extracted front
+       end) own cells read 1.86 V at tt, 1.74 V at ss_cold
        and 2.04 V at ff_hot. The row stays open after three attempts.
      - ``thin_device_voltage`` at every corner.
    * - S7

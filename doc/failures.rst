@@ -343,3 +343,11 @@ Converter runs stopped for memory
    A converter run holds 2.2 GB, and with about 14 simulations on the machine
    the kernel stopped one for lack of memory. At most one simulation a core
    runs at a time, which leaves the 8-core machine about 5 GB spare.
+
+SHA spectrum over its time limit in CI
+   With eight runs on the machine, ``sha_sfdr`` at tt had not finished after
+   its 50-minute limit, since the spectrum run carried 10 warm-up cycles and
+   the FLASH1 registers. The record now starts at the sixth clock edge, the
+   registers stay only in the stress run, and the bench takes 22 to 27 CPU
+   minutes a corner against a 45-minute limit.
+
