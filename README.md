@@ -15,7 +15,7 @@ The clock, the power-on reset, the references (VREFP 1.156 V, VREFN 0.644 V, VCM
 
 ## Results
 
-The figures below come from one run of `.ci/run` on a clean clone of commit a8e1c11 (`runs/ci.md`), which runs `signoff run signoff/frontend.toml` and `signoff run signoff/adc.toml`. The front end (both bootstrap switches, the sampling switches and the SHA capacitors) is simulated from its extracted layout with coupling capacitance, and every other block from its schematic (xschem netlists with junction areas and estimated wire loads). The model is not built yet, so no figure comes from it.
+The figures below come from one run of `.ci/run` on a clean clone of commit d9e218f (`runs/ci.md`; commit a8e1c11 gave the same figures), which runs `signoff run signoff/frontend.toml` and `signoff run signoff/adc.toml`. The front end (both bootstrap switches, the sampling switches and the SHA capacitors) is simulated from its extracted layout with coupling capacitance, and every other block from its schematic (xschem netlists with junction areas and estimated wire loads). The model is not built yet, so no figure comes from it.
 
 | Row | Limit | tt | ss_cold | ff_hot | Source | Status |
 |---|---|---|---|---|---|---|

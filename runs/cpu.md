@@ -15,6 +15,23 @@ Every figure is the CPU time of one corner on one thread, in minutes. The conver
 | `switch_ron` | 0.19 | | | same |
 | `comparator_offset` | 2.95 | | | `signoff sim -j 1`, commit 978fb93 |
 
+## Last whole run
+
+`.ci/run` on commit d9e218f, 8 cores with nothing else running (`runs/ci.md`). The converter and `sha_sfdr` print their CPU minutes. For the decks, the figure is the time from the deck's creation to its last log line, in minutes, which matches the CPU time of a one-thread run on an unloaded core within about 2% (the converter read 34.17 against 34.04 printed at tt).
+
+| Bench | tt | ss_cold | ff_hot | Sum | Budget a corner |
+|---|---|---|---|---|---|
+| `converter` | 34.04 | 43.10 | 30.77 | 107.9 | 20 |
+| `sha_sfdr` | 27.46 | 31.83 | 25.69 | 85.0 | 10 |
+| `mdac1_residue` | 11.19 | 12.51 | 8.14 | 31.8 | 5 |
+| `comparator_offset` (40 samples) | 1.73 | 1.53 | 1.69 | 5.0 | 5 |
+| `subadc_thresholds` | 1.29 | 1.55 | 1.79 | 4.6 | 3 |
+| `loops` | 1.30 | 1.83 | 1.40 | 4.5 | 3 |
+| `ota_settling` | 0.45 | 0.52 | 0.52 | 1.5 | 3 |
+| `switch_ron` | 0.07 | 0.04 | 0.04 | 0.2 | 3 |
+
+The benches sum to 241 CPU minutes, and the whole run (with the front end's sign-off and the ladder fault) took 250, against the budget of 160. The converter, `sha_sfdr` and `mdac1_residue` are over their own budgets, which stays open in `signoff/pending`.
+
 ## After
 
 | Bench | tt | ss_cold | ff_hot | Budget | Run |
