@@ -4,6 +4,8 @@
 Run by signoff as a command bench. The deck includes $SIGNOFF_HEADER and
 $SIGNOFF_NETLIST, the codes come from rtl/dcl.sv in Icarus, fed with the latch
 outputs sampled at the converter clock edges less the register setup time.
+The blocks are then characterised at the same corner, and the model converts
+the same input so that its codes can be compared with these.
 """
 
 import os
@@ -14,9 +16,10 @@ from pathlib import Path
 
 import numpy as np
 
+from characterise import characterise, print_parameters, write_parameters
 from stimulus import PERIOD, REGISTER, REGISTER_CLOCK, ROOT, VCM, VCMI, VREFN, VREFP, kit_cells, registers, simulate, sine, sources
 
-from adc import codes, liberty, spectrum  # noqa: E402
+from adc import codes, liberty, model, spectrum  # noqa: E402
 
 RAMP = 0.5e-6
 FIRST_EDGE = 0.6e-6
@@ -198,10 +201,26 @@ def power(waves, vdd, start, stop):
     return total
 
 
+def model_codes(environment, folder, wanted):
+    """The model's codes for the same input and edges, with its parameters from this corner."""
+    parameters = characterise(environment, folder / "characterise")
+    path = folder / "parameters.txt"
+    write_parameters(parameters, path)
+    image = model.compile_model(folder)
+    # transient simulation is noiseless and the schematic has no mismatch, so neither is drawn here
+    found = model.run_model(image, max(wanted) + 1, "sine", path, noise=False, mismatch=False,
+                            amplitude_mv=2 * AMPLITUDE * 1e3, frequency_hz=CYCLES / SAMPLES / PERIOD,
+                            first_edge_ns=FIRST_EDGE * 1e9)
+    if any(index not in found for index in wanted):
+        fail("the model gave too few codes")
+    return parameters, np.array([found[index] for index in wanted])
+
+
 def main():
     environment = os.environ
     folder = Path(environment["SIGNOFF_DIR"])
     vdd = float(environment["SIGNOFF_VDD"])
+    started = os.times()
     waves, wall, cpu = run(environment, folder)
 
     rising = codes.clock_edges(waves["time"], waves["v(clk)"], vdd, rising=True)
@@ -226,7 +245,18 @@ def main():
         print(f"{name} = {value:.3f}")
     print(f"setup_rise_ns = {setup_rise:.3f}")
     print(f"setup_fall_ns = {setup_fall:.3f}")
-    print(f"cpu_minutes = {cpu / 60:.2f}")
+    del waves
+
+    parameters, predicted = model_codes(environment, folder, wanted)
+    np.savetxt(folder / "model_codes.txt", predicted, fmt="%d")
+    print_parameters(parameters)
+    print(f"model codes: {' '.join(str(code) for code in predicted)}")
+    print(f"model_rms_lsb = {model.rms_difference(predicted, record):.3f}")
+
+    finished = os.times()
+    total = finished.children_user + finished.children_system - started.children_user - started.children_system
+    print(f"transistor_cpu_minutes = {cpu / 60:.2f}")
+    print(f"cpu_minutes = {total / 60:.2f}")
     print(f"wall_minutes = {wall / 60:.2f}")
 
 
