@@ -3,8 +3,11 @@ CELLS := $(patsubst xschem/%.sch,%,$(wildcard xschem/*.sch))
 NETLISTS := $(patsubst %,build/netlist/%.spice,$(CELLS))
 CORNER ?= tt
 export TMPDIR := /tmp
+SHELL := /bin/bash
+.SHELLFLAGS := -o pipefail -c
+comma := ,
 
-.PHONY: all setup netlists layout layout-png sim test check pending crossings kit-stress clean
+.PHONY: all setup netlists layout layout-png sim test check pending crossings kit-stress records datasheet clean
 
 all: netlists
 
@@ -72,6 +75,25 @@ kit-stress: setup netlists
 		--to build/kitcells --out build/signoff/kitcells
 	signoff sim signoff/adc.toml kit_stress --corner $(CORNER) --out build/signoff/kit_stress_$(CORNER) | tee build/kit_stress_$(CORNER).log
 	@grep -q "kit_vmax_v" build/kit_stress_$(CORNER).log || { echo "the kit stress run printed no figure"; exit 1; }
+
+# long records from the model at every corner, and the MDAC1 residue and block power from transistors, outside CI
+RECORD_CORNERS := tt ss_cold ff_hot
+RECORD_JOBS ?= 2
+
+records: setup netlists layout
+	signoff sim signoff/adc.toml characterise mdac1_residue --corner $(subst $(eval) ,$(comma),$(RECORD_CORNERS)) \
+		-j $(RECORD_JOBS) --out build/records > build/records.log 2>&1 || { tail -20 build/records.log; exit 1; }
+	signoff sim signoff/adc.toml power_blocks --corner tt --out build/records_power | tee build/records_power.log
+	$(PYTHON) benches/model_records.py runs/records $(foreach c,$(RECORD_CORNERS),$(c)=build/records/spec/characterise/$(c)/parameters.txt) \
+		| tee runs/records/summary.txt
+	$(PYTHON) benches/residue_record.py runs/records/mdac1_residue.csv \
+		$(foreach c,$(RECORD_CORNERS),$(c)=build/records/spec/mdac1_residue/$(c)/post.log)
+	grep -o "power_[a-z0-9_]*=[^,]*" build/records_power.log > runs/records/power_tt.txt
+
+# datasheet plots from the records
+datasheet: setup
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check matplotlib
+	$(PYTHON) doc/plots.py runs/records doc
 
 clean:
 	rm -rf build

@@ -10,6 +10,8 @@ ROOT = Path(__file__).resolve().parent.parent
 SOURCES = ["model/parameters.sv", "model/sha.sv", "model/mdac.sv", "model/subadc.sv", "model/adc_model.sv",
            "rtl/dcl.sv", "benches/model_tb.sv"]
 CODE_LINE = re.compile(r"^code (\d+) (\S+)$")
+# fixed draws of the comparator offsets, the MIM units and the noise
+SEEDS = {"flash1_seed": 11, "flash2_seed": 12, "flash3_seed": 13, "mdac1_seed": 21, "mdac2_seed": 22, "noise_seed": 31}
 
 
 def compile_model(folder):

@@ -20,8 +20,6 @@ SAMPLES = 4096
 CYCLES = 2015
 AMPLITUDE_MV = 500.0
 START = 8
-# fixed draws of the comparator offsets, the MIM units and the noise
-SEEDS = {"flash1_seed": 11, "flash2_seed": 12, "flash3_seed": 13, "mdac1_seed": 21, "mdac2_seed": 22, "noise_seed": 31}
 
 
 def main():
@@ -35,7 +33,7 @@ def main():
     write_parameters(parameters, path)
 
     image = model.compile_model(folder)
-    found = model.run_model(image, START + SAMPLES, "sine", path, noise=True, mismatch=True, seeds=SEEDS,
+    found = model.run_model(image, START + SAMPLES, "sine", path, noise=True, mismatch=True, seeds=model.SEEDS,
                             amplitude_mv=AMPLITUDE_MV, frequency_hz=CYCLES / SAMPLES / PERIOD)
     record = [found[START + index] for index in range(SAMPLES)]
     (folder / "codes.txt").write_text("\n".join(str(code) for code in record) + "\n")

@@ -1,0 +1,101 @@
+#!/usr/bin/env python3
+"""Power of each block of the converter, from a short whole-converter run with one supply meter a block.
+
+Run by make records; no row uses it.
+"""
+
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from stimulus import PERIOD, REGISTER, REGISTER_CLOCK, ROOT, VCM, VCMI, VREFN, VREFP, IBIAS, kit_cells, registers, simulate, sine, sources
+
+from adc import codes  # noqa: E402
+
+RAMP = 0.5e-6
+FIRST_EDGE = 0.6e-6
+START_CYCLES = 4
+CYCLES = 8
+AMPLITUDE = 0.25
+BLOCKS = ["clockgen", "sha", "stage1", "stage2", "flash3"]
+STAGE_BITS = [f"s{stage}{side}{index}" for stage in (1, 2) for side in "pn" for index in range(1, 8)]
+FLASH_BITS = [f"b{index}" for index in range(1, 16)]
+
+
+def deck(environment):
+    vdd = float(environment["SIGNOFF_VDD"])
+    stop = FIRST_EDGE + (START_CYCLES + CYCLES) * PERIOD
+    stage1 = " ".join(STAGE_BITS[:14])
+    stage2 = " ".join(STAGE_BITS[14:])
+    meters = "\n".join(f"vmeter_{block} vdd vdd_{block} 0" for block in BLOCKS)
+    saves = " ".join(["v(clk)"] + [f"i(vmeter_{block})" for block in BLOCKS]
+                     + [f"i({source})" for source in ("vsupply", "vrefp", "vrefn", "vcm", "vcmi")])
+    return f"""* power by block at {environment['SIGNOFF_CORNER']}
+.include {environment['SIGNOFF_HEADER']}
+.include {environment['SIGNOFF_NETLIST']}
+.include {ROOT}/spice/sha.spice
+.include {ROOT}/spice/stage.spice
+.include {ROOT}/spice/subadc.spice
+.include {ROOT}/spice/flash.spice
+{sources(vdd, RAMP, FIRST_EDGE, 3)}
+{sine(AMPLITUDE, 31 / 64 / PERIOD)}
+
+* one supply meter a block
+{meters}
+
+xclk clk ph1 ph1b ph1e ph1eb ph2 ph2b ph2e ph2eb ck1 ck2 vdd_clockgen 0 clockgen
+xsha inp inn shp shn cm cmi ibias1 ph1 ph1b ph1e ph1eb ph2 ph2b rst vdd_sha 0 sha
+xs1 shp shn r1p r1n refp refn cm cmi ibias2 ck2 {stage1}
++ ph2 ph2b ph2e ph2eb ph1 ph1b rst vdd_stage1 0 stage1
+xs2 r1p r1n r2p r2n refp refn cm cmi ibias3 ck1 {stage2}
++ ph1 ph1b ph1e ph1eb ph2 ph2b rst vdd_stage2 0 stage2
+xf3 r2p r2n refp refn ck2 {' '.join(FLASH_BITS)} vdd_flash3 0 flash
+
+* correction logic registers as the flash load
+{kit_cells([REGISTER, REGISTER_CLOCK])}
+{registers(STAGE_BITS[:14] + FLASH_BITS, "falling")}
+{registers(STAGE_BITS[14:], "rising")}
+
+.options reltol=1e-3 vntol=1e-4 klu
+.tran 4n {stop:.6g} uic
+.save {saves}
+.control
+set num_threads=1
+run
+write power.raw
+.endc
+.end
+"""
+
+
+def average_power(waves, source, level, start, stop):
+    time = waves["time"]
+    window = (time >= start) & (time <= stop)
+    if window.sum() < 2:
+        raise ValueError(f"no samples of {source} between {start} and {stop}")
+    current = waves[f"i({source})"][window]
+    return level * -np.trapezoid(current, time[window]) / (time[window][-1] - time[window][0])
+
+
+def main():
+    environment = os.environ
+    folder = Path(environment["SIGNOFF_DIR"])
+    vdd = float(environment["SIGNOFF_VDD"])
+    waves = simulate(folder, "power", deck(environment))
+    rising = codes.clock_edges(waves["time"], waves["v(clk)"], vdd, rising=True)
+    start, stop = rising[START_CYCLES], rising[START_CYCLES + CYCLES - 1]
+
+    # meters sit between the supply and each block, so their current flows the other way
+    for block in BLOCKS:
+        print(f"power_{block}_mw = {-average_power(waves, f'vmeter_{block}', vdd, start, stop) * 1e3:.3f}")
+    references = sum(average_power(waves, source, level, start, stop)
+                     for source, level in (("vrefp", VREFP), ("vrefn", VREFN), ("vcm", VCM), ("vcmi", VCMI)))
+    print(f"power_references_mw = {references * 1e3:.3f}")
+    print(f"power_bias_inputs_mw = {3 * IBIAS * vdd * 1e3:.3f}")
+    print(f"power_total_mw = {(average_power(waves, 'vsupply', vdd, start, stop) + references) * 1e3:.3f}")
+
+
+if __name__ == "__main__":
+    main()
