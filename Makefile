@@ -4,7 +4,7 @@ NETLISTS := $(patsubst %,build/netlist/%.spice,$(CELLS))
 CORNER ?= tt
 export TMPDIR := /tmp
 
-.PHONY: all setup netlists layout layout-png sim test check pending crossings kit-stress clean
+.PHONY: all setup netlists layout layout-png sim logic test check pending crossings kit-stress clean
 
 all: netlists
 
@@ -44,6 +44,10 @@ sim: setup netlists layout
 	@test -s build/signoff/sim/spec/converter/$(CORNER)/codes.txt || { echo "the converter gave no codes"; exit 1; }
 	@echo "codes at $(CORNER):"; tr '\n' ' ' < build/signoff/sim/spec/converter/$(CORNER)/codes.txt; echo
 	@grep -o "sndr_db=[^,]*" build/sim.log || { echo "the converter printed no SNDR"; exit 1; }
+
+# correction logic around the model, with its reset test
+logic:
+	$(PYTHON) benches/logic.py
 
 test: setup netlists layout
 	$(PYTHON) -m pytest -q tests

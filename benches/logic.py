@@ -15,7 +15,7 @@ import numpy as np
 ROOT = Path(__file__).resolve().parent.parent
 MODEL = ["model/parameters.sv", "model/sha.sv", "model/mdac.sv", "model/subadc.sv", "model/adc_model.sv"]
 TESTBENCH = "benches/logic_tb.sv"
-FIGURES = ("power_up_unknowns", "failures", "vectors", "unknown_codes", "reset_unknowns")
+FIGURES = ("power_up_unknowns", "failures", "vectors", "edge_vectors", "unknown_codes", "reset_unknowns")
 FINISHED = "finished"
 FIGURE_LINE = re.compile(r"^(\w+)\s*=\s*(.*)$")
 

@@ -32,6 +32,7 @@ module logic_tb;
 
     int  failures = 0;
     int  vectors = 0;
+    int  edge_vectors = 0;
     int  unknown_codes = 0;
     int  reset_unknowns = 0;
     int  power_up_unknowns = 0;
@@ -76,6 +77,7 @@ module logic_tb;
         if (sampled_mv - nearest < GUARD_MV && nearest - sampled_mv < GUARD_MV) begin
             low  = clipped(512 + int'(nearest) - 1);
             high = clipped(512 + int'(nearest));
+            edge_vectors++;
         end else begin
             low  = clipped(512 + int'($floor(sampled_mv)));
             high = low;
@@ -148,8 +150,8 @@ module logic_tb;
         #0.1 reset_unknowns += unknown_bits(code);
     endtask
 
-    // A reset in mid-conversion, asserted after_edge_ns past a rising edge and released release_ns
-    // past a later one. The words in flight are checked first, so the reset clears real data.
+    // reset in mid-conversion, asserted after_edge_ns past a rising edge and released release_ns past
+    // a later one. The words in flight must be non-zero at assertion, or the reset would clear nothing.
     task automatic reset_in_flight(input real after_edge_ns, input int held_edges, input real release_ns);
         @(posedge clk);
         #(after_edge_ns);
@@ -164,8 +166,8 @@ module logic_tb;
     endtask
 
     initial begin
-        // The RTL has no power-on value, so code is unknown until the first reset. That is reported
-        // here and not counted, because the test is of the reset and counting starts at its assertion.
+        // The RTL has no power-on value, so code is unknown until the first reset. This is reported
+        // and not counted, because the test is of the reset and counting starts at its assertion.
         #1 power_up_unknowns = unknown_bits(code);
         #1 assert_reset();
         repeat (3) @(posedge clk);
@@ -218,6 +220,7 @@ module logic_tb;
         $display("power_up_unknowns = %0d", power_up_unknowns);
         $display("failures = %0d", failures);
         $display("vectors = %0d", vectors);
+        $display("edge_vectors = %0d", edge_vectors);
         $display("unknown_codes = %0d", unknown_codes);
         $display("reset_unknowns = %0d", reset_unknowns);
         $display("finished");
