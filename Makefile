@@ -7,7 +7,7 @@ SHELL := /bin/bash
 .SHELLFLAGS := -o pipefail -c
 comma := ,
 
-.PHONY: all setup netlists layout layout-png sim test check pending crossings kit-stress records datasheet clean
+.PHONY: all setup netlists layout layout-png sim logic test check pending crossings kit-stress records datasheet clean
 
 all: netlists
 
@@ -47,6 +47,10 @@ sim: setup netlists layout
 	@test -s build/signoff/sim/spec/converter/$(CORNER)/codes.txt || { echo "the converter gave no codes"; exit 1; }
 	@echo "codes at $(CORNER):"; tr '\n' ' ' < build/signoff/sim/spec/converter/$(CORNER)/codes.txt; echo
 	@grep -o "sndr_db=[^,]*" build/sim.log || { echo "the converter printed no SNDR"; exit 1; }
+
+# correction logic around the model, with its reset test
+logic:
+	$(PYTHON) benches/logic.py
 
 test: setup netlists layout
 	$(PYTHON) -m pytest -q tests
