@@ -15,7 +15,7 @@ import numpy as np
 ROOT = Path(__file__).resolve().parent.parent
 MODEL = ["model/parameters.sv", "model/sha.sv", "model/mdac.sv", "model/subadc.sv", "model/adc_model.sv"]
 TESTBENCH = "benches/logic_tb.sv"
-FIGURES = ("power_up_unknowns", "failures", "vectors", "edge_vectors", "unknown_codes", "reset_unknowns")
+FIGURES = ("power_up_unknowns", "failures", "vectors", "edge_vectors", "word_vectors", "unknown_codes", "reset_unknowns")
 FINISHED = "finished"
 FIGURE_LINE = re.compile(r"^(\w+)\s*=\s*(.*)$")
 
@@ -106,6 +106,8 @@ def judge(figures):
     """Refuse a run that checked nothing or met an unknown code where one was expected."""
     if figures["vectors"] == 0:
         raise ValueError("the bench checked no conversion")
+    if figures["word_vectors"] == 0:
+        raise ValueError("the bench checked no raw comparator word")
     if figures["unknown_codes"] > 0:
         raise ValueError(f"{figures['unknown_codes']} expected codes were unknown")
     return figures

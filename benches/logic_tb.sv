@@ -11,7 +11,8 @@ module logic_tb;
     localparam real STEP_MV = 0.002;
     localparam int  RAMP_POINTS = 4161;
     localparam int  RANDOM_POINTS = 2048;
-    localparam int  CYCLE_LIMIT = 10000;
+    localparam int  RAW_WORDS = 2048;
+    localparam int  CYCLE_LIMIT = 12500;
 
     logic clk = 1'b0;
     logic rst_n = 1'b1;
@@ -30,9 +31,20 @@ module logic_tb;
         .stage1_p(stage1_p), .stage1_n(stage1_n), .stage2_p(stage2_p), .stage2_n(stage2_n),
         .stage3(stage3), .code(code));
 
+    // a second copy of the logic takes raw comparator words, bubbles and inconsistent pairs included
+    logic [6:0]  raw1_p = '0, raw1_n = '0, raw2_p = '0, raw2_n = '0;
+    logic [14:0] raw3 = '0;
+    logic [9:0]  raw_code;
+
+    dcl raw_block (
+        .clk(clk), .rst_n(rst_n),
+        .stage1_p(raw1_p), .stage1_n(raw1_n), .stage2_p(raw2_p), .stage2_n(raw2_n),
+        .stage3(raw3), .code(raw_code));
+
     int  failures = 0;
     int  vectors = 0;
     int  edge_vectors = 0;
+    int  word_vectors = 0;
     int  unknown_codes = 0;
     int  reset_unknowns = 0;
     int  power_up_unknowns = 0;
@@ -137,6 +149,67 @@ module logic_tb;
         return (2 * (k - 7) + 1) * 32.0;
     endfunction
 
+    // each pair counts +1 when both bits are set, -1 when neither is, as the DAC switches do
+    function automatic int pair_code(input logic [13:0] word);
+        int sum;
+        sum = 0;
+        for (int i = 0; i < 7; i++)
+            if (word[7 + i] && word[i])
+                sum++;
+            else if (!word[7 + i] && !word[i])
+                sum--;
+        return sum;
+    endfunction
+
+    function automatic int ones(input logic [14:0] word);
+        int count;
+        count = 0;
+        for (int i = 0; i < 15; i++)
+            count += word[i];
+        return count;
+    endfunction
+
+    // FLASH1 words follow a rising edge, FLASH2 the next falling edge and FLASH3 the rising edge after,
+    // as the comparators deliver them; the code of word j leaves on the second rising edge after it
+    task automatic raw_words(input int count);
+        logic [13:0] first [], second [];
+        logic [14:0] third [];
+        int expected;
+
+        first = new[count];
+        second = new[count];
+        third = new[count];
+        for (int j = 0; j < count; j++) begin
+            first[j] = $random(seed);
+            second[j] = $random(seed);
+            third[j] = $random(seed);
+        end
+
+        for (int j = 0; j < count + 2; j++) begin
+            @(posedge clk);
+            #1;
+            if (j >= 2) begin
+                expected = clipped(504 + 64 * pair_code(first[j - 2]) + 8 * pair_code(second[j - 2]) + ones(third[j - 2]));
+                word_vectors++;
+                if ($isunknown(raw_code) || raw_code != expected) begin
+                    failures++;
+                    if (failures <= 20)
+                        $display("mismatch: raw words %h %h %h gave %0d, expected %0d at %0t",
+                                 first[j - 2], second[j - 2], third[j - 2], raw_code, expected, $time);
+                end
+            end
+            #1;
+            if (j < count)
+                {raw1_p, raw1_n} = first[j];
+            if (j >= 1 && j <= count)
+                raw3 = third[j - 1];
+            @(negedge clk);
+            #2;
+            if (j < count)
+                {raw2_p, raw2_n} = second[j];
+        end
+    endtask
+
     // reset
     task automatic assert_reset();
         rst_n = 1'b0;
@@ -215,12 +288,16 @@ module logic_tb;
             convert($dist_uniform(seed, -530000, 530000) * 1e-3);
         end
 
+        // raw words into the second copy
+        raw_words(RAW_WORDS);
+
         repeat (LATENCY) @(posedge clk);
         #2;
         $display("power_up_unknowns = %0d", power_up_unknowns);
         $display("failures = %0d", failures);
         $display("vectors = %0d", vectors);
         $display("edge_vectors = %0d", edge_vectors);
+        $display("word_vectors = %0d", word_vectors);
         $display("unknown_codes = %0d", unknown_codes);
         $display("reset_unknowns = %0d", reset_unknowns);
         $display("finished");

@@ -15,6 +15,7 @@ mismatch: 12.500000 mV gave 520, expected 524..524 at 900000
 failures = 3
 vectors = 7597
 edge_vectors = 455
+word_vectors = 2048
 unknown_codes = 0
 reset_unknowns = 0
 finished
@@ -23,7 +24,7 @@ logic_tb.sv:224: $finish called at 761352000 (1ps)
 
 
 def test_parse_figures():
-    assert logic.parse_figures(OUTPUT) == {"power_up_unknowns": 10, "failures": 3, "vectors": 7597, "edge_vectors": 455,
+    assert logic.parse_figures(OUTPUT) == {"power_up_unknowns": 10, "failures": 3, "vectors": 7597, "edge_vectors": 455, "word_vectors": 2048,
                                            "unknown_codes": 0, "reset_unknowns": 0}
 
 
@@ -122,3 +123,14 @@ def test_bench_stops_without_its_parameters(tools, tmp_path):
     image = logic.compile_bench(tmp_path)
     with pytest.raises(RuntimeError, match="stopped"):
         logic.run_bench(image, tmp_path / "missing.txt")
+
+
+def test_raw_words_catch_a_pair_decode_that_only_bubbles_show(tools, tmp_path):
+    source = (ROOT / "rtl/dcl.sv").read_text()
+    decode = "sum = sum + 5'(p[i]) + 5'(n[i]);"
+    assert source.count(decode) == 1
+    # equal for every consistent pair, where a set P bit implies a set N bit
+    (tmp_path / "dcl.sv").write_text(source.replace(decode, "sum = sum + 5'(p[i]) + 5'(n[i] | p[i]);"))
+    figures = run(tmp_path, tmp_path / "dcl.sv")
+    assert figures["failures"] > 0
+    assert figures["word_vectors"] >= 2048
