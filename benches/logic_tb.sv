@@ -241,10 +241,12 @@ module logic_tb;
     initial begin
         // The RTL has no power-on value, so code is unknown until the first reset. This is reported
         // and not counted, because the test is of the reset and counting starts at its assertion.
+        // The power-up reset ends before the first clock edge, so a register without a reset value still
+        // holds X when the clock starts and shows in the codes of the next rising edges.
         #1 power_up_unknowns = unknown_bits(code);
         #1 assert_reset();
+        #18 release_reset();
         repeat (3) @(posedge clk);
-        #20 release_reset();
 
         // beyond full scale in both directions
         for (int i = 0; i < 7; i++) begin

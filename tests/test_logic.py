@@ -134,3 +134,12 @@ def test_raw_words_catch_a_pair_decode_that_only_bubbles_show(tools, tmp_path):
     figures = run(tmp_path, tmp_path / "dcl.sv")
     assert figures["failures"] > 0
     assert figures["word_vectors"] >= 2048
+
+
+def test_power_up_reset_shows_an_inner_register_without_reset(tools, tmp_path):
+    source = (ROOT / "rtl/dcl.sv").read_text()
+    clear = "            word1_aligned <= '0;\n"
+    assert source.count(clear) == 1
+    (tmp_path / "dcl.sv").write_text(source.replace(clear, ""))
+    figures = run(tmp_path, tmp_path / "dcl.sv")
+    assert figures["reset_unknowns"] > 0
