@@ -4,7 +4,7 @@ NETLISTS := $(patsubst %,build/netlist/%.spice,$(CELLS))
 CORNER ?= tt
 export TMPDIR := /tmp
 
-.PHONY: all setup netlists layout layout-png sim test check pending crossings kit-stress clean
+.PHONY: all setup netlists layout layout-png sim test check pending crossings kit-stress flow clean
 
 all: netlists
 
@@ -72,6 +72,10 @@ kit-stress: setup netlists
 		--to build/kitcells --out build/signoff/kitcells
 	signoff sim signoff/adc.toml kit_stress --corner $(CORNER) --out build/signoff/kit_stress_$(CORNER) | tee build/kit_stress_$(CORNER).log
 	@grep -q "kit_vmax_v" build/kit_stress_$(CORNER).log || { echo "the kit stress run printed no figure"; exit 1; }
+
+# correction logic through the stock OpenROAD flow, outside CI's own run of the same bench
+flow:
+	$(PYTHON) flow/run.py build/flow
 
 clean:
 	rm -rf build
