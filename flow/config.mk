@@ -6,7 +6,7 @@ export VERILOG_FILES = $(FLOW_SOURCE)../rtl/dcl.sv
 export SDC_FILE = $(FLOW_SOURCE)dcl.sdc
 export SYNTH_HDL_FRONTEND = slang
 
-export CORE_UTILIZATION = 40
+export CORE_UTILIZATION = 55
 export PLACE_DENSITY = 0.6
 
 export CORNERS = slow fast

@@ -1,9 +1,10 @@
 #!/usr/bin/env python3
 """Run rtl/dcl.sv through the stock OpenROAD flow on sky130hd and read its violations and slack.
 
-    python3 flow/run.py [FOLDER]
+    python3 flow/run.py [FOLDER] [NAME=VALUE ...]
 
-The flow works in FOLDER ($SIGNOFF_DIR when signoff runs it, else build/flow). Each Liberty
+The flow works in FOLDER ($SIGNOFF_DIR when signoff runs it, else build/flow), and NAME=VALUE
+overrides a flow variable of flow/config.mk for a trial (CORE_UTILIZATION=55). Each Liberty
 corner is then timed on its own in OpenSTA on the routed design with its extracted parasitics.
 """
 
@@ -84,6 +85,11 @@ def figures(text, names, what):
     return result
 
 
+def constraint_problems(text):
+    """Warnings and errors that OpenSTA printed, check_setup's among them."""
+    return [line for line in text.splitlines() if re.match(r"^\[?(warning|error)", line, re.IGNORECASE)]
+
+
 def route_violations(log, report):
     """Violations left by the detailed router: its last count in the log, checked against its report."""
     if not log.is_file():
@@ -99,9 +105,13 @@ def route_violations(log, report):
     return listed
 
 
-def make_variables(folder, names):
-    done = subprocess.run(["make", "-s", "-f", f"{os.environ['FLOW_HOME']}/Makefile", f"DESIGN_CONFIG={CONFIG}",
-                           f"WORK_HOME={folder}", *(f"print-{name}" for name in names)],
+def make_command(folder, overrides):
+    return ["make", "-f", f"{os.environ['FLOW_HOME']}/Makefile", f"DESIGN_CONFIG={CONFIG}", f"WORK_HOME={folder}",
+            *overrides]
+
+
+def make_variables(folder, overrides, names):
+    done = subprocess.run(make_command(folder, overrides) + ["-s", *(f"print-{name}" for name in names)],
                           cwd=folder, capture_output=True, text=True)
     found = dict(re.findall(r"^(\w+): (.*)$", done.stdout, re.MULTILINE))
     missing = [name for name in names if not found.get(name, "").strip()]
@@ -121,26 +131,29 @@ def openroad(folder, name, script):
     return done.stdout
 
 
-def run_flow(folder):
+def run_flow(folder, overrides):
     for stale in ("results", "logs", "reports", "objects"):
         shutil.rmtree(folder / stale, ignore_errors=True)
     with open(folder / "flow.log", "w") as log:
-        done = subprocess.run(["make", "-f", f"{os.environ['FLOW_HOME']}/Makefile", f"DESIGN_CONFIG={CONFIG}",
-                               f"WORK_HOME={folder}"], cwd=folder, stdout=log, stderr=subprocess.STDOUT)
+        done = subprocess.run(make_command(folder, overrides), cwd=folder, stdout=log, stderr=subprocess.STDOUT)
     if done.returncode:
         tail = (folder / "flow.log").read_text().splitlines()[-20:]
         raise FlowError("the flow failed:\n" + "\n".join(tail))
 
 
 def main(arguments):
-    folder = Path(arguments[0] if arguments else os.environ.get("SIGNOFF_DIR", ROOT / "build" / "flow")).resolve()
+    overrides = [argument for argument in arguments if "=" in argument]
+    places = [argument for argument in arguments if "=" not in argument]
+    if len(places) > 1:
+        raise FlowError("give at most one folder")
+    folder = Path(places[0] if places else os.environ.get("SIGNOFF_DIR", ROOT / "build" / "flow")).resolve()
     folder.mkdir(parents=True, exist_ok=True)
     os.environ.setdefault("FLOW_HOME", "/opt/orfs/flow")
     os.environ["TMPDIR"] = "/tmp"
     started = os.times()
 
-    run_flow(folder)
-    paths = make_variables(folder, ["RESULTS_DIR", "REPORTS_DIR", "LOG_DIR"] +
+    run_flow(folder, overrides)
+    paths = make_variables(folder, overrides, ["RESULTS_DIR", "REPORTS_DIR", "LOG_DIR"] +
                            [f"{corner.upper()}_LIB_FILES" for corner in CORNERS])
     results = Path(paths["RESULTS_DIR"])
     odb, spef = results / "6_final.odb", results / "6_final.spef"
@@ -157,7 +170,7 @@ def main(arguments):
         report = folder / f"timing_{corner}.rpt"
         text = openroad(folder, f"timing_{corner}", TIMING.format(
             liberty=paths[f"{corner.upper()}_LIB_FILES"], odb=odb, sdc=SDC, spef=spef, report=report))
-        problems = [line for line in text.splitlines() if re.match(r"^(Warning|Error)", line)]
+        problems = constraint_problems(text)
         if problems:
             raise FlowError(f"the constraints do not check at the {corner} corner: {problems[0]}")
         slack = figures(text, ["setup_slack_ns", "hold_slack_ns"], f"timing at the {corner} corner")

@@ -28,6 +28,14 @@ def test_unconstrained_or_garbled_slack_fails(value):
         run.figures(f"setup_slack_ns = {value}\n", ["setup_slack_ns"], "timing")
 
 
+def test_constraint_problems():
+    text = ("Warning: There are 44 input ports missing set_input_delay.\n  rst_n\n"
+            "[WARNING STA-1212] something\nsetup_slack_ns = 8.6\n")
+    assert run.constraint_problems(text) == ["Warning: There are 44 input ports missing set_input_delay.",
+                                             "[WARNING STA-1212] something"]
+    assert run.constraint_problems("setup_slack_ns = 8.6\nhold_slack_ns = 1.2\n") == []
+
+
 def test_route_violations_take_the_last_count(tmp_path):
     assert run.route_violations(CASES / "route.log", CASES / "route_drc.rpt") == 3
 
