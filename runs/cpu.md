@@ -63,3 +63,20 @@ Most points fall in the 5 ns after each clock edge (about 55 of them), where the
 | `mdac1_residue` | about 1,930 | the two sub-ADCs 840, the two MDACs 636, clock generator 404 |
 
 The converter, `sha_sfdr` and `mdac1_residue` therefore stay over their budgets, each after three attempts (`runs/attempts/`). Each 100 devices saved is worth 3 to 4% of these benches.
+
+## Correction logic flow
+
+The `flow` bench runs `rtl/dcl.sv` through the stock OpenROAD flow on one thread (`NUM_CORES = 1`) and then times it at each Liberty corner. Its `cpu_minutes` counts every child process of `flow/run.py`, the flow's own make included. The run was `signoff sim signoff/adc.toml flow --corner tt --out /tmp/flow/sim2` on the committed configuration (55% utilisation), with three other workers on the machine.
+
+| Step | CPU seconds |
+|---|---|
+| Synthesis (Yosys with slang) | 6.6 |
+| Floorplan, taps and power grid | 9.9 |
+| Placement | 15.0 |
+| Clock tree and its repair | 7.5 |
+| Global route, with repair and antenna check | 99.0 |
+| Detailed route | 127.7 |
+| Fill, merge and final report | 12.7 |
+| Printed `cpu_minutes`, with make and both OpenSTA sessions | 320 (5.33 minutes) |
+
+Pin access takes 93 s of global routing and 95 s of detailed routing, two thirds of the run, for 257 pins in 37 distinct cell placements. The same configuration at 40% took 4.37 minutes alone on the machine, and `make flow` took 5.61 minutes beside the run above. The bench's `minutes = 15` leaves about three times the loaded figure.
