@@ -75,8 +75,8 @@ The `flow` bench runs `rtl/dcl.sv` through the stock OpenROAD flow on one thread
 | Placement | 15.0 |
 | Clock tree and its repair | 7.5 |
 | Global route, with repair and antenna check | 99.0 |
-| Detailed route | 127.7 |
-| Fill, merge and final report | 12.7 |
+| Detailed route | 125.7 |
+| Fill, merge and final report | 14.8 |
 | Printed `cpu_minutes`, with make and both OpenSTA sessions | 320 (5.33 minutes) |
 
 Pin access takes 93 s of global routing and 95 s of detailed routing, two thirds of the run, for 257 pins in 37 distinct cell placements. The same configuration at 40% took 4.37 minutes alone on the machine, and `make flow` took 5.61 minutes beside the run above. The bench's `minutes = 15` leaves about three times the loaded figure.
