@@ -25,9 +25,10 @@ set_input_delay -clock clk -clock_fall -max $fall_max $fall_inputs
 set_input_delay -clock clk -clock_fall -min $fall_min $fall_inputs
 
 # power-on reset
-# rst_n is released at no fixed time against CLK, so it gets a bound instead of a recovery
-# and removal check. A release that splits the registers across one edge only spoils words
-# that the pipeline flushes within two cycles, long before the first valid code.
+# rst_n is released at no fixed time against CLK, so it gets a bound, which includes the
+# recovery time, and no removal check. A release that splits the registers across one edge
+# spoils only words that the pipeline flushes within two cycles, while the analog stages are
+# still settling from the same reset.
 set_driving_cell -lib_cell sky130_fd_sc_hd__buf_2 -pin X [get_ports rst_n]
 set_input_delay -clock clk 0 [get_ports rst_n]
 set_max_delay -ignore_clock_latency -from [get_ports rst_n] 10
