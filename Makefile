@@ -7,7 +7,7 @@ SHELL := /bin/bash
 .SHELLFLAGS := -o pipefail -c
 comma := ,
 
-.PHONY: all setup netlists layout layout-png sim logic test check pending crossings kit-stress records datasheet clean
+.PHONY: all setup netlists layout layout-png sim logic flow test check pending crossings kit-stress records datasheet clean
 
 all: netlists
 
@@ -79,6 +79,10 @@ kit-stress: setup netlists
 		--to build/kitcells --out build/signoff/kitcells
 	signoff sim signoff/adc.toml kit_stress --corner $(CORNER) --out build/signoff/kit_stress_$(CORNER) | tee build/kit_stress_$(CORNER).log
 	@grep -q "kit_vmax_v" build/kit_stress_$(CORNER).log || { echo "the kit stress run printed no figure"; exit 1; }
+
+# correction logic through the stock OpenROAD flow, outside CI's own run of the same bench
+flow:
+	$(PYTHON) flow/run.py build/flow
 
 # long records from the model at every corner, and the MDAC1 residue and block power from transistors, outside CI
 RECORD_CORNERS := tt ss_cold ff_hot
