@@ -18,9 +18,10 @@ FIRST_EDGE = 0.6e-6
 OPTIONS = ".options reltol=1e-3 vntol=1e-4 klu"
 STEP = "4n"
 
-# the converter's own input, so the model sees the slopes that it will be fed
+# The converter's amplitude at a frequency whose five conversions spread over the whole range
+# and over both slopes, which fixes each stage's gain and reference better than its own 4.84 MHz.
 AMPLITUDE = 0.25
-FREQUENCY = 31 / 64 / PERIOD
+FREQUENCY = 4.44e6
 # the first two conversions fall in the start-up, which ends 2 to 3 cycles after the supply ramp
 WARM_UP = 2
 CONVERSIONS = 5
@@ -41,6 +42,18 @@ PARAMETERS = (["sample_delay_ns", "sha_gain", "sha_offset_mv"]
 
 class CharacterisationError(RuntimeError):
     pass
+
+
+# CPU seconds of each deck of the last characterisation
+DECK_CPU = {}
+
+
+def run_deck(folder, name, text):
+    started = os.times()
+    waves = simulate(folder, name, text)
+    finished = os.times()
+    DECK_CPU[name] = finished.children_user + finished.children_system - started.children_user - started.children_system
+    return waves
 
 
 def stages_deck(environment):
@@ -85,13 +98,14 @@ write stages.raw
 FLASH3_TAPS = [(2 * k, 32 - 2 * k) for k in range(1, 16)]
 SUBADC_TAPS = [(17 - 2 * i, 15 + 2 * i) for i in range(7, 0, -1)] + [(15 + 2 * i, 17 - 2 * i) for i in range(1, 8)]
 TAP_STEP = 0.512 / 32
-SEARCH_WINDOW = 0.012
-SEARCH_STEPS = 8
+SEARCH_WINDOW = 0.006
+SEARCH_STEPS = 7
 SIGMA_COMPARATORS = 16
 SIGMA_WINDOW = 0.024
+SIGMA_STEPS = 6
 
 
-def comparator_deck(environment, name, taps, window, mismatch):
+def comparator_deck(environment, name, taps, window, steps, mismatch):
     """Every comparator with its own input, all searched at once by successive approximation.
 
     Each comparator sees the SHA output with the MDAC1 sampling caps as its source, as the
@@ -102,8 +116,8 @@ def comparator_deck(environment, name, taps, window, mismatch):
     ideal = [(high - low) * TAP_STEP for high, low in taps]
     lines = []
     for index, (high, low) in enumerate(taps, start=1):
-        lines += [f"vinp{index} sinp{index} 0 {{{VCM}+d{index}/2}}",
-                  f"vinn{index} sinn{index} 0 {{{VCM}-d{index}/2}}",
+        lines += [f"vinp{index} sinp{index} 0 dc {VCM + ideal[index - 1] / 2:.6f}",
+                  f"vinn{index} sinn{index} 0 dc {VCM - ideal[index - 1] / 2:.6f}",
                   f"rinp{index} sinp{index} inp{index} 100",
                   f"rinn{index} sinn{index} inn{index} 100",
                   f"xcinp{index} inp{index} 0 sky130_fd_pr__cap_mim_m3_1 W=28 L=28 MF=1",
@@ -121,7 +135,6 @@ def comparator_deck(environment, name, taps, window, mismatch):
 * The kit's mismatch is set here for this deck alone, after the header, and the header's fixed
 * seed gives every separate comparator instance its own draw.
 .param MC_MM_SWITCH={switch}
-.param {' '.join(f"d{index}={value:.6f}" for index, value in enumerate(ideal, start=1))}
 
 vdd vdd 0 {vdd}
 vrefp refp_source 0 1.156
@@ -130,7 +143,7 @@ rrefp refp_source refp 5
 rrefn refn_source refn 5
 xladder refp refn {' '.join(f"t{tap}" for tap in range(1, 32))} 0 ladder
 
-vclk sclk 0 pulse(0 {vdd} 1n 200p 200p 2.1n 5n)
+vclk sclk 0 pulse(0 {vdd} 0.5n 200p 200p 2.1n 5n)
 rclk sclk clk 50
 
 {chr(10).join(lines)}
@@ -146,17 +159,18 @@ let low = ideal - {window}
 let high = ideal + {window}
 let half = {vdd / 2}
 let step = 0
-while step < {SEARCH_STEPS}
+while step < {steps}
   let mid = (low + high) / 2
   let k = 0
   while k < {count}
-    let value = mid[k]
+    let plus = {VCM} + mid[k] / 2
+    let minus = {VCM} - mid[k] / 2
     let k = k + 1
     set number = "$&k"
-    alterparam d$number = $&value
+    alter vinp$number dc = $&plus
+    alter vinn$number dc = $&minus
   end
-  reset
-  tran 50p 3n
+  tran 100p 2.5n
   let last = length(time) - 1
   let k = 0
   while k < {count}
@@ -236,9 +250,9 @@ def linear_fit(columns, values, names):
     return solution
 
 
-def source_input(moments):
-    """Differential input of the stages run: the converter's sine."""
-    return 2 * AMPLITUDE * np.sin(2 * math.pi * FREQUENCY * np.asarray(moments, dtype=float))
+def source_input(moments, frequency=FREQUENCY):
+    """Differential input of the stages run."""
+    return 2 * AMPLITUDE * np.sin(2 * math.pi * frequency * np.asarray(moments, dtype=float))
 
 
 def sampling_fit(edges, held, source=source_input, rounds=20):
@@ -309,21 +323,21 @@ def stages_parameters(waves, vdd, first=WARM_UP, samples=WARM_UP + CONVERSIONS, 
     amplified_at = next_after(ph1e_falling, held_at)
     second_at = next_after(ph2e_falling, amplified_at)
 
+    # The instant is taken from the CLK pin's falling edge against the source voltage, so the track
+    # delay of the front end and the 25 ohm source resistance are both in it.
     held = differential(waves, "shp", "shn", held_at)
     gain, delay, offset = sampling_fit(sampled, held, source)
     parameters = {"sample_delay_ns": delay * 1e9, "sha_gain": gain, "sha_offset_mv": offset * 1e3}
 
     # residue = gain * input - reference * D + offset, at the end of the amplify phase
-    ones = np.ones(sampled.size)
-    stages = {"1": (held, held_at, "r1p", "r1n", amplified_at, clock_rising),
-              "2": (None, amplified_at, "r2p", "r2n", second_at, clock_falling)}
+    stages = {1: (held, held_at, "r1p", "r1n", amplified_at, clock_rising),
+              2: (differential(waves, "r1p", "r1n", amplified_at), amplified_at, "r2p", "r2n", second_at, clock_falling)}
     for stage, (stage_input, sampled_at, plus, minus, end, starts) in stages.items():
         residue = differential(waves, plus, minus, end)
-        if stage_input is None:
-            stage_input = differential(waves, "r1p", "r1n", sampled_at)
-        code = stage_code(waves, STAGE_BITS[int(stage)], (sampled_at + end) / 2, vdd)
+        code = stage_code(waves, STAGE_BITS[stage], (sampled_at + end) / 2, vdd)
         names = [f"mdac{stage}_gain", f"mdac{stage}_reference_mv", f"mdac{stage}_offset_mv"]
-        slope, reference, stage_offset = linear_fit([stage_input, -code, ones], residue, names)
+        slope, reference, stage_offset = linear_fit([stage_input, -code, np.ones(end.size)], residue, names)
+
         tail = np.column_stack([differential(waves, plus, minus, end - TAIL_FROM + index * TAIL) for index in range(4)])
         begun = np.array([starts[starts < moment][-1] if np.any(starts < moment) else np.nan for moment in end])
         if np.any(~np.isfinite(begun)) or np.any(end - begun < TAIL_FROM + TAIL):
@@ -357,9 +371,9 @@ def search_results(log, count, taps):
     return np.array([trips[index] for index in range(count)]), levels
 
 
-def inside_window(trips, ideal, window):
+def inside_window(trips, ideal, window, steps):
     """A search that ends within a step of its window's edge found no trip inside the window."""
-    resolution = 2 * window / 2 ** SEARCH_STEPS
+    resolution = 2 * window / 2 ** steps
     outside = np.abs(np.asarray(trips) - np.asarray(ideal)) > window - resolution
     if np.any(outside):
         raise CharacterisationError(f"{np.count_nonzero(outside)} comparators trip outside their search window")
@@ -393,12 +407,12 @@ def offset_sigma(trips):
     return float(np.std(trips, ddof=1))
 
 
-def comparator_run(environment, folder, name, taps, window, mismatch):
+def comparator_run(environment, folder, name, taps, window, steps, mismatch):
     ideal = [(high - low) * TAP_STEP for high, low in taps]
-    simulate(folder, name, comparator_deck(environment, name, taps, window, mismatch))
+    run_deck(folder, name, comparator_deck(environment, name, taps, window, steps, mismatch))
     trips, levels = search_results((Path(folder) / f"{name}.log").read_text(errors="replace"), len(taps),
                                    sorted({tap for pair in taps + SUBADC_TAPS for tap in pair}))
-    inside_window(trips, ideal, window)
+    inside_window(trips, ideal, window, steps)
     return trips, levels
 
 
@@ -468,7 +482,7 @@ def noise_parameters(environment, folder):
     caps = {"sha": sampling_caps(netlist, "sha_frontend", "topp", "bot"),
             "mdac1": sampling_caps(netlist, "mdac1", "topp"),
             "mdac2": sampling_caps(netlist, "mdac2", "topp")}
-    simulate(folder, "noise", noise_deck(environment, caps))
+    run_deck(folder, "noise", noise_deck(environment, caps))
     found = {}
     for line in (Path(folder) / "noise.log").read_text(errors="replace").splitlines():
         match = re.match(r"^\s*(cap_\w+|ota_\w+)\s*=\s*(\S+)\s*$", line)
@@ -502,9 +516,10 @@ def characterise(environment, folder):
     """Every model parameter at the corner of environment, from decks run in folder."""
     folder = Path(folder)
     vdd = float(environment["SIGNOFF_VDD"])
-    parameters = stages_parameters(simulate(folder, "stages", stages_deck(environment)), vdd)
+    parameters = stages_parameters(run_deck(folder, "stages", stages_deck(environment)), vdd)
 
-    trips, levels = comparator_run(environment, folder, "thresholds", FLASH3_TAPS, SEARCH_WINDOW, False)
+    # FLASH1 and FLASH2 are the same sub-ADC cell on the same references, so they share one set
+    trips, levels = comparator_run(environment, folder, "thresholds", FLASH3_TAPS, SEARCH_WINDOW, SEARCH_STEPS, False)
     flash3, subadc = flash_thresholds(trips, levels)
     for index, value in enumerate(subadc):
         parameters[f"flash1_threshold_mv[{index}]"] = value * 1e3
@@ -512,7 +527,7 @@ def characterise(environment, folder):
     for index, value in enumerate(flash3):
         parameters[f"flash3_threshold_mv[{index}]"] = value * 1e3
 
-    trips, _ = comparator_run(environment, folder, "mismatch", [(16, 16)] * SIGMA_COMPARATORS, SIGMA_WINDOW, True)
+    trips, _ = comparator_run(environment, folder, "mismatch", [(16, 16)] * SIGMA_COMPARATORS, SIGMA_WINDOW, SIGMA_STEPS, True)
     parameters["comparator_sigma_mv"] = offset_sigma(trips) * 1e3
 
     parameters.update(noise_parameters(environment, folder))
@@ -549,6 +564,8 @@ def main():
     write_parameters(parameters, folder / "parameters.txt")
     print_parameters(parameters)
     cpu = finished.children_user + finished.children_system - started.children_user - started.children_system
+    for name, seconds in DECK_CPU.items():
+        print(f"cpu_{name}_minutes = {seconds / 60:.2f}")
     print(f"cpu_minutes = {cpu / 60:.2f}")
 
 

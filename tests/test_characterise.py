@@ -9,6 +9,8 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
 
 import characterise as ch  # noqa: E402
 
+from adc.residue import ideal_stage_code  # noqa: E402
+
 VDD = 1.8
 PERIOD = ch.PERIOD
 
@@ -132,11 +134,11 @@ def test_search_results_fails_on_missing_or_garbled_lines():
 
 
 def test_inside_window_rejects_a_search_that_hit_its_edge():
-    ch.inside_window([0.031, -0.035], [0.032, -0.032], 0.012)
+    ch.inside_window([0.031, -0.035], [0.032, -0.032], 0.006, 7)
     with pytest.raises(ch.CharacterisationError):
-        ch.inside_window([0.032 + 0.012 - 1e-6, -0.032], [0.032, -0.032], 0.012)
+        ch.inside_window([0.032 + 0.006 - 1e-6, -0.032], [0.032, -0.032], 0.006, 7)
     with pytest.raises(ch.CharacterisationError):
-        ch.inside_window([0.032, -0.032 - 0.012 + 1e-6], [0.032, -0.032], 0.012)
+        ch.inside_window([0.032, -0.032 - 0.006 + 1e-6], [0.032, -0.032], 0.006, 7)
 
 
 def ladder_levels(bow=0.0):
@@ -228,3 +230,75 @@ def test_parameter_files_keep_the_contract_order(tmp_path, capsys):
     parameters["sha_gain"] = math.nan
     with pytest.raises(ch.CharacterisationError):
         ch.write_parameters(parameters, path)
+
+
+def synthetic_stages(delay=0.35e-9, gain=1.001, offset=0.0004, stage_gain=(7.99, 8.02), reference=(0.511, 0.5125),
+                     tau=6e-9, conversions=7):
+    """Waves of the stages run from ideal blocks with known parameters, 10 ps a point."""
+    period, vdd = PERIOD, VDD
+    time = np.arange(0, ch.FIRST_EDGE + (conversions + 2) * period, 10e-12)
+    rising = ch.FIRST_EDGE + np.arange(conversions + 2) * period
+    falling = rising + period / 2
+
+    def pulse(starts, stops):
+        level = np.zeros_like(time)
+        for start, stop in zip(starts, stops):
+            level[(time >= start) & (time < stop)] = vdd
+        return level
+
+    waves = {"time": time, "v(clk)": pulse(rising, falling),
+             "v(ph1e)": pulse(rising + 1e-9, falling + 0.5e-9), "v(ph2e)": pulse(falling + 1e-9, rising[1:] + 0.3e-9)}
+    held = gain * ch.source_input(falling + delay) + offset
+    shp = np.full_like(time, ch.VCM)
+    for k in range(conversions + 1):
+        span = (time >= falling[k]) & (time < falling[k] + period)
+        shp[span] = ch.VCM + held[k] / 2
+    waves["v(shp)"], waves["v(shn)"] = shp, 2 * ch.VCM - shp
+
+    inputs = held
+    for stage, starts in ((1, rising[1:]), (2, falling[1:])):
+        code = np.array([ideal_stage_code(value) for value in inputs[:conversions]])
+        final = stage_gain[stage - 1] * inputs[:conversions] - reference[stage - 1] * code
+        out = np.zeros_like(time)
+        last = 0.0
+        for k in range(conversions):
+            span = (time >= starts[k]) & (time < starts[k] + period)
+            out[span] = final[k] + (last - final[k]) * np.exp(-(time[span] - starts[k]) / tau)
+            last = out[span][-1]
+        waves[f"v(r{stage}p)"], waves[f"v(r{stage}n)"] = ch.VCM + out / 2, ch.VCM - out / 2
+        levels = bits_for(code)
+        for column, bit in enumerate(ch.STAGE_BITS[stage]):
+            level = np.zeros_like(time)
+            for k in range(conversions):
+                level[(time >= starts[k] - 2e-9) & (time < starts[k] + period - 2e-9)] = levels[k, column]
+            waves[f"v({bit})"] = level
+        inputs = np.interp(starts[:conversions] + period / 2 + 0.5e-9, time, out)
+    return waves
+
+
+def test_stages_parameters_recover_an_ideal_pipeline():
+    tau = 6e-9
+    waves = synthetic_stages(tau=tau)
+    found = ch.stages_parameters(waves, VDD, 2, 7)
+    assert found["sample_delay_ns"] == pytest.approx(0.35, abs=0.01)
+    assert found["sha_gain"] == pytest.approx(1.001, abs=1e-4)
+    assert found["sha_offset_mv"] == pytest.approx(0.4, abs=0.01)
+    assert found["mdac1_gain"] == pytest.approx(7.99, abs=2e-3)
+    assert found["mdac1_reference_mv"] == pytest.approx(511.0, abs=0.2)
+    assert found["mdac2_gain"] == pytest.approx(8.02, abs=2e-3)
+    assert found["mdac2_reference_mv"] == pytest.approx(512.5, abs=0.2)
+    assert found["mdac1_settling"] == pytest.approx(math.exp(-50.5e-9 / tau), rel=0.1)
+
+
+def test_stages_parameters_follow_the_sign_of_the_delay():
+    early = ch.stages_parameters(synthetic_stages(delay=-0.2e-9), VDD, 2, 7)
+    late = ch.stages_parameters(synthetic_stages(delay=0.6e-9), VDD, 2, 7)
+    assert early["sample_delay_ns"] == pytest.approx(-0.2, abs=0.01)
+    assert late["sample_delay_ns"] == pytest.approx(0.6, abs=0.01)
+
+
+def test_stages_parameters_fail_on_a_missing_node():
+    waves = synthetic_stages()
+    del waves["v(ph1e)"]
+    with pytest.raises(ch.CharacterisationError):
+        ch.stages_parameters(waves, VDD, 2, 7)
