@@ -30,7 +30,11 @@ TAIL = 5e-9
 TAIL_FROM = 25e-9
 
 STAGE_BITS = {stage: [f"s{stage}{side}{index}" for side in "pn" for index in range(1, 8)] for stage in (1, 2)}
-FLASH3_LOAD = "sky130_fd_pr__cap_mim_m3_1 W=8.5 L=8.5 MF=1 m=1"
+# FLASH3 as its input caps on stage 2 and its ladder on the references
+FLASH3_LOAD = f"""* FLASH3 input load on stage 2, and its ladder on the references
+xloadp r2p 0 sky130_fd_pr__cap_mim_m3_1 W=8.5 L=8.5 MF=1 m=1
+xloadn r2n 0 sky130_fd_pr__cap_mim_m3_1 W=8.5 L=8.5 MF=1 m=1
+xladder3 refp refn {' '.join(f"f3t{tap}" for tap in range(1, 32))} 0 ladder"""
 
 PARAMETERS = (["sample_delay_ns", "sha_gain", "sha_offset_mv"]
               + [f"mdac{stage}_{name}" for stage in (1, 2) for name in ("gain", "reference_mv", "offset_mv", "settling")]
@@ -77,9 +81,7 @@ xs1 shp shn r1p r1n refp refn cm cmi ibias2 ck2 {' '.join(STAGE_BITS[1])}
 xs2 r1p r1n r2p r2n refp refn cm cmi ibias3 ck1 {' '.join(STAGE_BITS[2])}
 + ph1 ph1b ph1e ph1eb ph2 ph2b rst vdd 0 stage2
 
-* FLASH3 input load on stage 2
-xloadp r2p 0 {FLASH3_LOAD}
-xloadn r2n 0 {FLASH3_LOAD}
+{FLASH3_LOAD}
 
 * the correction logic registers load only the flash outputs, so they are left out
 {OPTIONS}
