@@ -50,6 +50,20 @@ The benches sum to 241 CPU minutes, and the whole run (with the front end's sign
 
 The short benches together took 13.4 CPU minutes over the three corners (`signoff sim` of loops, ota_settling, subadc_thresholds, switch_ron and comparator_offset with `-j 2` on commit 8023765). The planted ladder fault repeats `subadc_thresholds` at the three corners. The whole CI run on commit a8e1c11 took 71 minutes on 4 cores and 273 CPU minutes, against the 160-minute budget, and its CPU figures are inflated by the other jobs on the machine (up to 20% for identical work). On a 2-core machine the same work would take about 110 to 135 minutes, so CI does not yet fit well inside its 120-minute limit there.
 
+## Characterisation
+
+The `characterise` bench prints the CPU minutes of each of its decks. The figures are from `signoff sim signoff/adc.toml characterise --corner CORNER` on commit c7acce1, front end from its extracted layout, two runs at a time on a machine shared with other jobs (load average 2 to 3 on 8 cores). The same stages deck took 2.79 and 3.25 CPU minutes at tt in two runs under different load.
+
+| Deck | tt | ss_cold | ff_hot | Budget |
+|---|---|---|---|---|
+| stages | 3.25 | 3.90 | 2.34 | |
+| thresholds | 0.26 | 0.17 | 0.28 | |
+| mismatch | 0.12 | 0.19 | 0.25 | |
+| noise | 0.05 | 0.06 | 0.03 | |
+| all (`cpu_minutes`) | 3.69 | 4.32 | 2.91 | 3 |
+
+The stages deck runs about 1,390 points, 217 of them before the first clock edge and about 145 in each of 8 cycles, at about 0.12 to 0.14 s a point for some 2,200 devices. The bench is over its budget at tt and ss_cold after three attempts (`runs/attempts/characterise_cpu-1` to `-3`).
+
 ## Where the time goes
 
 ngspice spends about 80% of its time evaluating devices, and the cost of a time point grows with the device count. On the first 2 us of the converter at tt with a 2 ns step, 2,614 time points took 305 s of analysis with 2,276 devices and 476 s with the 1,204 devices of 43 dfrtp_1 and dfrtn_1 registers added, so the registers on the flash outputs cost 56% (2,637 points and 6.8 Newton iterations a point in both runs). The 1,035 devices of the dfxtp_1 registers cost about 48% by the same measure.
