@@ -9,6 +9,7 @@ from pathlib import Path
 
 import numpy as np
 
+from loops import deck as loops_deck
 from stimulus import PERIOD, ROOT, VCM, kit_cells, simulate, sine, sources
 
 from adc import codes  # noqa: E402
@@ -455,8 +456,6 @@ def noise_deck(environment, caps):
     The resistors that give the loops their dc point are made noiseless, since their noise belongs to
     no circuit. Copies of each sampling cap on a probe give its capacitance at the corner for kT/C.
     """
-    from loops import deck as loops_deck
-
     text = loops_deck(environment)
     circuit = text[:text.index("\n.control")]
     circuit = re.sub(r"(?m)^(r\S+\s+\S+\s+\S+\s+\{tau/[^}]*\})\s*$", r"\1 noisy=0", circuit)
@@ -464,7 +463,7 @@ def noise_deck(environment, caps):
     for name, sizes in caps.items():
         probes.append(f"vprobe_{name} probe_{name} 0 dc 0 ac 1")
         probes += [f"xprobe_{name}_{index} probe_{name} 0 {MIM} W={w} L={l} m=1" for index, (w, l) in enumerate(sizes)]
-    control = [".control", f"ac lin 1 1meg 1meg"]
+    control = [".control", "ac lin 1 1meg 1meg"]
     control += [f"let value = mag(i(vprobe_{name})) / (2 * pi * 1e6){chr(10)}echo \"cap_{name} = $&value\"" for name in caps]
     for number, (name, (plus, minus, source)) in enumerate(NOISE_LOOPS.items(), start=1):
         control += [f"noise v({plus}, {minus}) {source} {NOISE_BAND}", f"setplot noise{2 * number}",
@@ -496,7 +495,7 @@ def noise_parameters(environment, folder):
     wanted = [f"cap_{name}" for name in caps] + [f"ota_{name}" for name in NOISE_LOOPS]
     if any(name not in found or not found[name] > 0 for name in wanted):
         raise CharacterisationError(f"the noise run gave no value for {[name for name in wanted if name not in found]}")
-    return noise_terms(found, float(environment.get("SIGNOFF_TEMP", 27)))
+    return noise_terms(found, float(environment["SIGNOFF_TEMP"]))
 
 
 def noise_terms(found, temperature, stage_gain=8.0):
