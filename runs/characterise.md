@@ -43,7 +43,7 @@ Rms error over the 64 conversions between each output of the converter run and t
 | MDAC1 residue | 0.53 mV, 0.067 LSB | 0.71 mV, 0.089 LSB | 0.11 mV, 0.013 LSB |
 | MDAC2 residue | 0.39 mV, 0.006 LSB | 13.5 mV, 0.21 LSB | 0.49 mV, 0.008 LSB |
 
-Without the sampling instant the SHA alone would cost 2.1 to 2.3 LSB rms. The stages deck first loaded stage 2 with FLASH3's input caps alone. Without the current of FLASH3's ladder in the 5 ohm reference sources, the MDAC1 reference read about 0.4 mV high and the MDAC1 residues missed by 0.29 LSB rms at tt and ff_hot, so the ladder stays in the deck. Loading stage 2 with the whole of FLASH3 gave the same prediction at tt (0.064 LSB for MDAC1) at 26% more CPU.
+Without the sampling instant the SHA alone would cost 2.1 to 2.3 LSB rms. The stages deck first loaded stage 2 with FLASH3's input caps alone. Without the current of FLASH3's ladder in the 5 ohm reference sources, the MDAC1 reference read 0.4 to 0.5 mV high and the MDAC1 residues missed by 0.29 LSB rms at tt and ff_hot, so the ladder stays in the deck. Loading stage 2 with the whole of FLASH3 gave the same prediction at tt (0.064 LSB for MDAC1) at 26% more CPU.
 
 ## MDAC2 at ss_cold
 
