@@ -28,6 +28,7 @@ def main():
     started = os.times()
     begun = time.time()
 
+    (folder / "characterise").mkdir(exist_ok=True)
     parameters = characterise(environment, folder / "characterise")
     path = folder / "parameters.txt"
     write_parameters(parameters, path)

@@ -394,6 +394,116 @@ registered on the rising edge.
 Each stage code is d = sum(P_i + N_i) - 7 and the flash code is the number of
 ones, so CODE = 512 + 64 d1 + 8 d2 + d3 - 8, clipped to 0..1023.
 
+The logic testbench (``benches/logic_tb.sv``, bench ``logic``) runs the model
+and ``rtl/dcl.sv`` in Icarus. The model is ideal except for the stage 1 and
+stage 2 thresholds, which carry a fixed offset draw of 6 mV sigma (at most
+14.6 mV, inside the 32 mV redundancy), so every code must equal
+clip(512 + floor(vin / 1 mV)) of the input that the model sampled, three rising
+edges later. The inputs are the values beyond full scale in both directions,
+every stage 1 and stage 2 threshold referred to the input (nominal and as
+drawn, and 2 uV either side), a ramp over the whole range and 2,048 random
+values. A second copy of the logic takes 2,048 random comparator words with
+bubbles and inconsistent pairs, checked against the DAC's pair function. The
+power-up reset ends before the first clock edge, and two more resets fall in
+the middle of conversions, one with CLK high and one with CLK low. Every code
+bit that is unknown after the first assertion counts in ``reset_unknowns``.
+
+``flow/run.py`` takes the logic through the stock OpenROAD flow on sky130hd
+with slow (ss_n40C_1v60) and fast (ff_100C_1v95) Liberty, and times the routed
+block with its extracted parasitics and a 5% derate, one corner at a time. The
+SDC gives the flash inputs their latest decision time at ss_cold as maximum
+input delay and their earliest at ff_hot as minimum, both measured at the CLK
+pin from the converter's transistor waves (``flow/input_delays.py``,
+``runs/flow_input_delays.md``).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Inputs
+     - Edge
+     - Maximum delay (ss_cold)
+     - Minimum delay (ff_hot)
+   * - FLASH1 and FLASH3
+     - rising
+     - 1.880 ns
+     - 0.662 ns
+   * - FLASH2
+     - falling
+     - 2.350 ns
+     - 0.788 ns
+
+Because each word is captured half a period after its decision, these inputs
+keep about 48 ns of setup and 50 ns of hold slack. The reset input has a 10 ns
+bound and no removal check, since its release has no fixed relation to CLK
+and any word that it spoils is flushed within two cycles while the analog
+stages still settle from the same reset. Both corners are timed on the flow's
+single OpenRCX extraction.
+
+Real-number model
+-----------------
+
+``model/`` describes the converter up to the 43 comparator bits in
+SystemVerilog with real-valued signals, one block a file. The testbench
+``benches/model_tb.sv`` places ``rtl/dcl.sv`` behind it, so the model's codes
+pass through the same correction logic as the transistors' codes.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Block
+     - Equation
+     - Timing
+   * - ``sha``
+     - held = sha_gain * vin + sha_offset (+ noise)
+     - reads the source sample_delay_ns after the CLK falling edge
+   * - ``mdac``
+     - residue = (1 - settling) * (gain * g * vin - reference * sum (C_i / C_0) d_i + offset)
+     - samples 0.3 ns after its edge, delivers half a period later
+   * - ``subadc``
+     - bit k = vin > threshold_k (+ offset draw)
+     - reads 0.3 ns after its edge, decides 1.5 ns later
+
+In the MDAC, C_0 is the flip unit, C_1 to C_7 are the DAC units, g is the sum
+of all eight units over 8 C_0, and d_i is +1 when P_i and N_i are both set, -1
+when neither is and 0 otherwise, as the DAC switches use them. With
+``+mismatch=1`` each unit is drawn with a sigma of 0.47 %um over the square
+root of its area (100 um2 in MDAC1, 50 um2 in MDAC2) and each comparator
+threshold with ``comparator_sigma_mv``. With ``+noise=1`` the SHA adds a
+Gaussian term of ``noise_uv``, the whole converter's input-referred noise.
+Every draw has its own fixed seed (``adc/model.py``).
+
+The parameters come from ``benches/characterise.py`` at the corner of the
+bench that calls it, and are read by name from a file, so a missing one stops
+the model. Four short decks run through ``$SIGNOFF_HEADER`` and
+``$SIGNOFF_NETLIST``:
+
+- The SHA (extracted front end) and both stages with the clock generator, from
+  the supply ramp, read over five conversions of a 4.44 MHz sine after two
+  warm-up conversions. The SHA gain, offset and sampling instant, and each
+  MDAC's gain, reference step and offset, are fitted from the held values and
+  residues. The settling fraction comes from the tail of each amplify phase.
+- The 15 FLASH3 comparators searched on their own taps. FLASH1 and FLASH2 take
+  their own tap voltages plus the comparator error interpolated from FLASH3.
+- Sixteen comparators with the kit's mismatch for ``comparator_sigma_mv``.
+- ``.noise`` of each OTA in its loop, integrated to 10 GHz, plus kT/C of the
+  sampling capacitors. ngspice has no periodic noise analysis, so this is an
+  estimate.
+
+The sampling instant is the time after the CLK pin's falling edge at which the
+source voltage equals what the SHA holds. It lies 0.19 to 0.22 ns after the
+edge at every corner, early in the fall of PH1E, because the bootstrapped
+switch turns off before its gate reaches half the supply. Without it the model
+would differ from the transistors by 2.1 to 2.3 LSB rms on the SHA alone
+(``runs/characterise.md``).
+
+The converter bench runs the same characterisation after its transistor run
+and feeds the model the same sine at the same clock edges, with noise and
+mismatch off, since the transistor run is noiseless and nominal. It prints
+``model_rms_lsb`` over the same 64 codes. The ``model`` bench runs 4096
+conversions at 4.9194 MHz with noise and mismatch. Longer records (``make
+records``) give DNL and INL from a ramp of 2^17 samples, and SNDR against input
+frequency and level.
+
 Testbenches
 -----------
 

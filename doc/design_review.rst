@@ -322,3 +322,104 @@ first 15 cycles of the converter at tt with a ``.tran`` step of 0.5 ns and of
        MDAC1's amplify phase is a project row with a 0.3 ns floor.
      - Project row ``flash1_before_amplify`` (``converter``) at every corner,
        and the crossings in ``runs/crossings.md``.
+
+Third round: model, correction logic bench and flow
+---------------------------------------------------
+
+A third review read only the specification, the plan and a description of the
+model, its characterisation, the logic bench, the flow, the two planted faults
+of this part, the long records and the CPU figures. Its cases were worked with
+a small DCL and model of its own, built from the plan.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 8 34 26 26
+
+   * - Case
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - M1
+     - serious
+     - The whole CI run was 250 CPU minutes before the model, and the model
+       adds about 36 (characterisation in the converter at three corners, the
+       model bench, its fault, the logic bench and the flow). On a 2-core
+       machine that is at least 143 minutes against the 120-minute limit.
+     - The model fault runs at tt alone (M6). The flash outputs of the
+       converter are loaded by the input stage of the correction logic's
+       register in place of the whole register, which is only their load
+       there. The CPU budget stays open where it is still missed.
+     - ``runs/ci.md``, ``runs/cpu.md``, ``signoff/pending``
+   * - M3
+     - serious
+     - A sampling instant fitted on a few near-Nyquist conversions covers
+       little of the input's phase, so distortion leaks into the fitted gain
+       and delay. 30 ps of delay error takes the agreement from 0.81 to
+       0.98 LSB rms.
+     - The stages deck reads a 4.44 MHz sine over five conversions after two
+       warm-up conversions. The instant is taken from the CLK pin's 50%
+       crossing in the deck and from the clock edge in the model, whose time
+       precision is 1 ps. The parameters were checked against a whole
+       converter run (``runs/characterise.md``).
+     - ``model_agreement`` at every corner
+   * - M4
+     - serious
+     - Both resets of the logic bench fell while the clock ran, so a register
+       without a reset value was loaded with known data before release and no
+       unknown code was seen.
+     - The power-up reset is released before the first clock edge, and every
+       code bit is counted from then on. With the reset of ``word1_aligned``
+       removed, the bench counts 10 unknown bits.
+     - ``logic_reset_unknowns``, ``tests/test_logic.py``
+   * - M5
+     - minor
+     - A characterisation of the stages from the supply ramp was estimated at
+       3.2 to 6.8 CPU minutes against its 3-minute budget.
+     - The stages deck runs two warm-up conversions after the supply ramp.
+       It took 3.7, 4.3 and 2.9 CPU minutes at tt, ss_cold and ff_hot, and
+       the budget stays open.
+     - ``runs/cpu.md``, ``runs/attempts/characterise_cpu-*``
+   * - M6
+     - minor
+     - The model fault reran the model bench at three corners although the
+       slip is the same at every corner.
+     - The fault is judged on ``model_sndr_typical``, the model SNDR at tt.
+     - ``[[fault]] mdac1_flip_cap``
+   * - M7
+     - minor
+     - At an input of exactly n mV the strict comparison of the comparators
+       and the reference floor(vin / 1 mV) disagree.
+     - An input within 1 uV of a 1 mV edge may take either neighbouring code,
+       and such checks are counted apart (``edge_vectors``). The ramp sits
+       0.1 mV off the edges.
+     - ``logic_failures``
+   * - M8
+     - minor
+     - The model never gives an inconsistent comparator pair, so a DCL that
+       decodes a pair differently from the DAC would pass.
+     - A second copy of the DCL takes 2,048 random comparator words, bubbles
+       and inconsistent pairs included, and each code is checked against
+       the DAC's pair function computed in the testbench. A pair decode that
+       agrees on every thermometer word gives 2,013 failures.
+     - ``logic_failures``, ``tests/test_logic.py``
+   * - M9
+     - minor
+     - The 64 compared conversions start 4 cycles after the first clock edge,
+       inside the 8 cycles that the start-up budget allows.
+     - The converter settles within 2.0 to 3.0 cycles at every corner
+       (``converter_startup``), so the first compared sample follows a
+       settled converter. The model is fed the same input at the same edges.
+     - ``converter_startup``, ``model_agreement``
+
+Claims not upheld in this round:
+
+- M2 held that the planted logic fault (FLASH2 captured on the falling edge)
+  changes no code, because a half-period delay is still valid at the summing
+  edge. In ``rtl/dcl.sv`` the stage 2 word passes a rising-edge register and
+  then a falling-edge alignment register, so a word captured on the falling
+  edge reaches the sum one conversion late. The bench gives 2,463 failures
+  with the patch applied.
+- A missing clip cannot be seen, because 512 + 64 D1 + 8 D2 + D3 - 8 spans
+  exactly 0 to 1023 for every word. The inputs beyond full scale still check
+  both ends.
