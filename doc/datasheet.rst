@@ -86,3 +86,41 @@ Pins
    * - VDD, VSS
      - supply
      - 1.62 to 1.98 V
+
+Area
+----
+
+.. list-table::
+   :header-rows: 1
+
+   * - Block
+     - Area
+     - Source
+   * - Front end (both bootstrap switches, sampling switches, SHA capacitors)
+     - 27,880 um2 (205 x 136 um)
+     - drawn layout, signoff's ``sha_frontend.area_um2``
+   * - SHA amplifier
+     - 10,000 um2
+     - estimate
+   * - Stage 1 (MDAC1, amplifier, DAC decoders, FLASH1 and its ladder)
+     - 49,000 um2
+     - estimate
+   * - Stage 2 (MDAC2, amplifier, DAC decoders, FLASH2 and its ladder)
+     - 46,800 um2
+     - estimate
+   * - FLASH3 and its ladder
+     - 34,800 um2
+     - estimate
+   * - Clock generator
+     - 800 um2
+     - estimate
+   * - Correction logic
+     - 6,711 um2 (81.92 x 81.92 um)
+     - OpenROAD flow, ``flow`` bench
+   * - Total
+     - about 0.18 mm2
+     - estimate
+
+The estimates come from ``doc/area.py``, which sums the footprint of every
+device in the blocks' netlists with the spacing that the kit's rules ask
+around it and doubles the sum for wiring. Only the front end is drawn.

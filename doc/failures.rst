@@ -351,3 +351,52 @@ SHA spectrum over its time limit in CI
    registers stay only in the stress run, and the bench takes 22 to 27 CPU
    minutes a corner against a 45-minute limit.
 
+
+Model and its characterisation
+------------------------------
+
+Stage gains off by the reference load
+   The stages deck first loaded stage 2 with FLASH3's input capacitance alone,
+   so the FLASH3 ladder current was missing from the 5 ohm reference sources.
+   The MDAC1 reference then read 0.4 to 0.5 mV high, and the MDAC1 residues of
+   the converter run were predicted to 0.29 LSB rms at tt and ff_hot. With the
+   FLASH3 ladder on the references the prediction is 0.07 and 0.01 LSB.
+
+Settling lost in the simulator's scatter
+   Readings late in a stretched amplify phase scatter by about 0.1 mV from
+   point to point at the 4 ns step, so the settling fraction read -0.002. It
+   is now taken from the decay of the step in the tail of normal phases, 25 to
+   10 ns before their end, and reads 4e-5 (MDAC1) and 1.5e-4 (MDAC2).
+
+Amplifier noise above its budget
+   The noise estimate from ``.noise`` reads 475, 455 and 558 uV rms at the
+   input at tt, ss_cold and ff_hot, against 190 uV in the plan's SNDR budget.
+   The folded-cascode sinks of the OTA (nfet_01v8, 8/0.3 um, gates on the
+   first-stage outputs) give 333 uV of the SHA amplifier's 426 uV. The model
+   SNDR then read 56.0, 56.1 and 55.0 dB.
+
+Model stopped for a parameter file it could not read
+   Python wrote numpy scalars with ``repr``, which numpy 2 prints as
+   ``np.float64(...)``, and the model refused the file. Values are written
+   with a plain format.
+
+Correction logic bench and flow
+-------------------------------
+
+A clip that never acts
+   With each stage code in -7 to 7 and the flash code in 0 to 15, the sum
+   504 + 64 d1 + 8 d2 + d3 spans exactly 0 to 1023, so a DCL without its clip
+   gives the same codes and a wrapping fault there cannot be caught. The
+   planted logic fault captures FLASH2 on the wrong edge instead.
+
+Reset test blind to a register without reset
+   The first reset of the logic bench lasted three clock edges, so a register
+   without a reset value was loaded with known words before release and no
+   unknown code was seen. The power-up reset now ends before the first clock
+   edge.
+
+Flash input delays read during the supply ramp
+   The converter's waves have time steps up to 3 ns at latch crossings during
+   the supply ramp, where an interpolated crossing can be off by a
+   nanosecond. ``flow/input_delays.py`` starts at the fifth rising edge of
+   CLK, after which every crossing lies on a step of at most 0.17 ns.
