@@ -22,6 +22,7 @@ AMPLITUDE = 0.25
 BLOCKS = ["clockgen", "sha", "stage1", "stage2", "flash3"]
 STAGE_BITS = [f"s{stage}{side}{index}" for stage in (1, 2) for side in "pn" for index in range(1, 8)]
 FLASH_BITS = [f"b{index}" for index in range(1, 16)]
+METER = 1e-3
 
 
 def deck(environment):
@@ -29,8 +30,8 @@ def deck(environment):
     stop = FIRST_EDGE + (START_CYCLES + CYCLES) * PERIOD
     stage1 = " ".join(STAGE_BITS[:14])
     stage2 = " ".join(STAGE_BITS[14:])
-    meters = "\n".join(f"vmeter_{block} vdd vdd_{block} 0" for block in BLOCKS)
-    saves = " ".join(["v(clk)"] + [f"i(vmeter_{block})" for block in BLOCKS]
+    meters = "\n".join(f"rmeter_{block} vdd vdd_{block} {METER}" for block in BLOCKS)
+    saves = " ".join(["v(clk)", "v(vdd)"] + [f"v(vdd_{block})" for block in BLOCKS]
                      + [f"i({source})" for source in ("vsupply", "vrefp", "vrefn", "vcm", "vcmi")])
     return f"""* power by block at {environment['SIGNOFF_CORNER']}
 .include {environment['SIGNOFF_HEADER']}
@@ -43,6 +44,8 @@ def deck(environment):
 {sine(AMPLITUDE, 31 / 64 / PERIOD)}
 
 * one supply meter a block
+* Zero-volt sources as meters made each cycle about three times slower, so each block is fed
+* through a 1 mohm resistor and its current read from the drop.
 {meters}
 
 xclk clk ph1 ph1b ph1e ph1eb ph2 ph2b ph2e ph2eb ck1 ck2 vdd_clockgen 0 clockgen
@@ -70,13 +73,22 @@ write power.raw
 """
 
 
-def average_power(waves, source, level, start, stop):
-    time = waves["time"]
+def window_mean(time, signal, start, stop):
     window = (time >= start) & (time <= stop)
     if window.sum() < 2:
-        raise ValueError(f"no samples of {source} between {start} and {stop}")
-    current = waves[f"i({source})"][window]
-    return level * -np.trapezoid(current, time[window]) / (time[window][-1] - time[window][0])
+        raise ValueError(f"no samples between {start} and {stop}")
+    return np.trapezoid(signal[window], time[window]) / (time[window][-1] - time[window][0])
+
+
+def average_power(waves, source, level, start, stop):
+    """Power that a bench source delivers at its level; its current flows into the circuit as negative."""
+    return level * -window_mean(waves["time"], waves[f"i({source})"], start, stop)
+
+
+def block_power(waves, block, start, stop):
+    """Power into a block through its meter resistor."""
+    supply, fed = waves["v(vdd)"], waves[f"v(vdd_{block})"]
+    return window_mean(waves["time"], fed * (supply - fed) / METER, start, stop)
 
 
 def main():
@@ -87,9 +99,8 @@ def main():
     rising = codes.clock_edges(waves["time"], waves["v(clk)"], vdd, rising=True)
     start, stop = rising[START_CYCLES], rising[START_CYCLES + CYCLES - 1]
 
-    # meters sit between the supply and each block, so their current flows the other way
     for block in BLOCKS:
-        print(f"power_{block}_mw = {-average_power(waves, f'vmeter_{block}', vdd, start, stop) * 1e3:.3f}")
+        print(f"power_{block}_mw = {block_power(waves, block, start, stop) * 1e3:.3f}")
     references = sum(average_power(waves, source, level, start, stop)
                      for source, level in (("vrefp", VREFP), ("vrefn", VREFN), ("vcm", VCM), ("vcmi", VCMI)))
     print(f"power_references_mw = {references * 1e3:.3f}")
