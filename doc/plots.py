@@ -85,6 +85,22 @@ def level_plot(records, out):
     save(figure, out / "sndr_level.png")
 
 
+def frequency_plot(records, out):
+    table = rows(records / "sndr_frequency.csv")
+    figure, axis = plt.subplots(figsize=(6.4, 3.4))
+    for corner in CORNERS:
+        points = [(float(row["frequency_mhz"]), float(row["sndr_db"])) for row in table if row["corner"] == corner]
+        if points:
+            axis.plot(*zip(*points), marker="o", markersize=3, label=corner)
+    axis.set_xlabel("input frequency (MHz)")
+    axis.set_ylabel("SNDR (dB)")
+    axis.set_title("model, 1 Vpp input, 10 MS/s", fontsize=8)
+    axis.grid(alpha=0.3)
+    axis.legend(fontsize=7)
+    stamp(figure, "runs/records/sndr_frequency.csv (model)")
+    save(figure, out / "sndr_frequency.png")
+
+
 def residue_plot(records, out):
     table = rows(records / "mdac1_residue.csv")
     figure, axis = plt.subplots(figsize=(6.4, 3.4))
@@ -107,13 +123,14 @@ def main(arguments):
     if len(arguments) != 2:
         sys.exit(__doc__)
     records, out = Path(arguments[0]), Path(arguments[1])
-    for name in ("spectrum_tt.csv", "linearity.csv", "sndr_level.csv", "mdac1_residue.csv"):
+    for name in ("spectrum_tt.csv", "linearity.csv", "sndr_level.csv", "sndr_frequency.csv", "mdac1_residue.csv"):
         if not (records / name).is_file():
             sys.exit(f"plots: no {records / name}")
     out.mkdir(parents=True, exist_ok=True)
     spectrum_plot(records, out)
     linearity_plot(records, out)
     level_plot(records, out)
+    frequency_plot(records, out)
     residue_plot(records, out)
 
 
