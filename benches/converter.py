@@ -17,7 +17,8 @@ from pathlib import Path
 import numpy as np
 
 from characterise import characterise, print_parameters, write_parameters
-from stimulus import PERIOD, REGISTER, REGISTER_CLOCK, ROOT, VCM, VCMI, VREFN, VREFP, kit_cells, registers, simulate, sine, sources
+from stimulus import (PERIOD, REGISTER_CLOCK, REGISTER_INPUT_CELLS, ROOT, VCM, VCMI, VREFN, VREFP, kit_cells,
+                      register_inputs, simulate, sine, sources)
 
 from adc import codes, liberty, model, spectrum  # noqa: E402
 
@@ -58,10 +59,11 @@ def deck(environment):
 {sine(AMPLITUDE, frequency)}
 xadc inp inn clk refp refn cm cmi ibias1 ibias2 ibias3 rst {ports} vdd 0 adc
 
-* correction logic registers: FLASH1 and FLASH3 on the falling edge, FLASH2 on the rising edge
-{kit_cells([REGISTER, REGISTER_CLOCK])}
-{registers(STAGE_BITS[:14] + FLASH_BITS, "falling")}
-{registers(STAGE_BITS[14:], "rising")}
+* d and clock pins of the correction logic registers: FLASH1 and FLASH3 on the falling edge, FLASH2 on the rising edge
+{kit_cells([REGISTER_CLOCK])}
+{REGISTER_INPUT_CELLS}
+{register_inputs(STAGE_BITS[:14] + FLASH_BITS, "falling")}
+{register_inputs(STAGE_BITS[14:], "rising")}
 
 {OPTIONS}
 .tran {STEP} {stop:.6g} uic

@@ -95,6 +95,53 @@ def registers(bits, edge, clock="clk"):
     return "\n".join(lines)
 
 
+def junctions(width):
+    """Drain and source areas and perimeters of a one-finger device, in the project's own form."""
+    area = round(width * 0.29, 6)
+    perimeter = round(2 * (width + 0.29), 6)
+    squares = round(0.29 / width, 6)
+    return f"ad={area:g} as={area:g} pd={perimeter:g} ps={perimeter:g} nrd={squares:g} nrs={squares:g}"
+
+
+REGISTER_INPUT = "register_input"
+REGISTER_CLOCK_PIN = "register_clock_pin"
+# the transmission gate is held on as while the master is transparent, so the d inverter
+# always drives the master node and the d pin sees the miller charge of a loaded stage
+REGISTER_INPUT_CELLS = f"""
+.subckt {REGISTER_INPUT} d vgnd vpwr
+x5 vpwr d stage vpwr sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15 {junctions(0.42)}
+x21 vgnd d stage vgnd sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 {junctions(0.42)}
+x4 stage vgnd master vpwr sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15 {junctions(0.42)}
+x17 stage vpwr master vgnd sky130_fd_pr__special_nfet_01v8 w=0.36 l=0.15 {junctions(0.36)}
+.ends
+
+.subckt {REGISTER_CLOCK_PIN} clk vgnd vpwr
+x18 clock_inverted clk vgnd vgnd sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 {junctions(0.42)}
+x19 clock_inverted clk vpwr vpwr sky130_fd_pr__pfet_01v8_hvt w=0.64 l=0.15 {junctions(0.64)}
+.ends
+"""
+
+
+def register_inputs(bits, edge, clock="clk"):
+    """The d and clock pin stages of the correction logic registers, as the load of the flash bits.
+
+    The rest of each flip-flop only follows its clock and loads neither pin, so it is left out.
+    The registers of the falling edge keep their shared clock inverter and their clock pins behind it.
+    """
+    if edge not in ("rising", "falling"):
+        raise ValueError(f"edge must be rising or falling, not {edge!r}")
+    if not bits:
+        raise ValueError("no register bits given")
+    lines = []
+    if edge == "falling":
+        lines.append(f"xreg_{clock}_inverted {clock} 0 0 vdd vdd {clock}_inverted {REGISTER_CLOCK}")
+        clock = f"{clock}_inverted"
+    for bit in bits:
+        lines.append(f"xreg_{bit} {bit} 0 vdd {REGISTER_INPUT}")
+        lines.append(f"xreg_{bit}_clock {clock} 0 vdd {REGISTER_CLOCK_PIN}")
+    return "\n".join(lines)
+
+
 def simulate(folder, name, text):
     """Run one deck in folder and read its raw file, exiting on any ngspice failure."""
     folder = Path(folder)

@@ -231,6 +231,39 @@ def test_registers_take_the_flip_flop_of_their_edge():
         stimulus.registers(["b1"], "both")
 
 
+def test_register_inputs_keep_the_kit_devices_of_the_d_and_clock_pins():
+    import stimulus
+    devices = {line.split()[0]: line.split() for line in stimulus.REGISTER_INPUT_CELLS.splitlines()
+               if line.startswith("x")}
+    assert devices["x5"][1:6] == ["vpwr", "d", "stage", "vpwr", "sky130_fd_pr__pfet_01v8_hvt"]
+    assert devices["x21"][1:6] == ["vgnd", "d", "stage", "vgnd", "sky130_fd_pr__nfet_01v8"]
+    assert devices["x4"][2] == "vgnd" and devices["x17"][2] == "vpwr"
+    assert devices["x17"][5] == "sky130_fd_pr__special_nfet_01v8"
+    assert devices["x18"][2] == "clk" and devices["x19"][5] == "sky130_fd_pr__pfet_01v8_hvt"
+    widths = {name: fields[6] for name, fields in devices.items()}
+    assert widths == {"x5": "w=0.42", "x21": "w=0.42", "x4": "w=0.42", "x17": "w=0.36", "x18": "w=0.42", "x19": "w=0.64"}
+    for fields in devices.values():
+        assert fields[7] == "l=0.15"
+        assert [field.split("=")[0] for field in fields[8:]] == ["ad", "as", "pd", "ps", "nrd", "nrs"]
+    assert stimulus.junctions(0.64) == "ad=0.1856 as=0.1856 pd=1.86 ps=1.86 nrd=0.453125 nrs=0.453125"
+
+
+def test_register_inputs_put_each_clock_pin_on_its_edge():
+    import stimulus
+    falling = stimulus.register_inputs(["s1p1", "b15"], "falling").splitlines()
+    rising = stimulus.register_inputs(["s2n7"], "rising").splitlines()
+    assert falling == ["xreg_clk_inverted clk 0 0 vdd vdd clk_inverted sky130_fd_sc_hd__clkinv_1",
+                       "xreg_s1p1 s1p1 0 vdd register_input",
+                       "xreg_s1p1_clock clk_inverted 0 vdd register_clock_pin",
+                       "xreg_b15 b15 0 vdd register_input",
+                       "xreg_b15_clock clk_inverted 0 vdd register_clock_pin"]
+    assert rising == ["xreg_s2n7 s2n7 0 vdd register_input", "xreg_s2n7_clock clk 0 vdd register_clock_pin"]
+    with pytest.raises(ValueError):
+        stimulus.register_inputs(["b1"], "both")
+    with pytest.raises(ValueError):
+        stimulus.register_inputs([], "rising")
+
+
 def test_kit_cells_copies_only_the_named_cells(tmp_path):
     import stimulus
     library = tmp_path / "cells.spice"
