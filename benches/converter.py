@@ -205,6 +205,7 @@ def power(waves, vdd, start, stop):
 
 def model_codes(environment, folder, wanted):
     """The model's codes for the same input and edges, with its parameters from this corner."""
+    (folder / "characterise").mkdir(exist_ok=True)
     parameters = characterise(environment, folder / "characterise")
     path = folder / "parameters.txt"
     write_parameters(parameters, path)
