@@ -30,6 +30,14 @@ The reference run predates the model's characterisation in the bench, so it has 
 
 Design as run: the design of commit d9e218f (schematic blocks, front end from its extracted layout). In the bench each flash output drives the d pin stage of its register in place of the whole kit flip-flop: the kit's D-gated inverter (X5, pfet_01v8_hvt 0.42/0.15, and X21, nfet_01v8 0.42/0.15) and the master's transmission gate (X4 and X17) with its gates held as while the master is transparent. Every register keeps its clock pin inverter (X18 and X19) on the clock it sits on, and the 29 registers of the falling edge keep the kit clkinv_1 in front of them, so CLK carries the same gate load as before. This is 261 MOS devices in place of 1,035.
 
+The d pin load was checked on its own before the converter runs: a small deck with the corner's header drove two kit dfxtp_1 cells and two d pin stages, each d pin through 5 kohm from a 300 ps step, once while the master is transparent (CLK low) and once while it holds. The charge drawn by each edge and the time at which the d pin crosses half the supply agree as follows.
+
+| Corner | Charge per d edge, full flip-flop | Charge per d edge, d pin stage | Largest charge difference | Largest delay difference |
+|---|---|---|---|---|
+| tt | 1.961 to 1.969 fC | 1.962 to 1.969 fC | 0.4% | 1.3 ps |
+| ss_cold | 1.615 to 1.617 fC | 1.617 fC | 0.1% | 0.1 ps |
+| ff_hot | 2.331 to 2.334 fC | 2.334 to 2.335 fC | 0.1% | 2.4 ps |
+
 Analysis: the transistor run takes 21 to 28% less CPU than the reference, with the same iteration counts within 6%. The gain per iteration is smaller than the device count suggests (22% fewer devices, 48% of the time measured on the first 2 us), probably because the registers sit still between clock edges and cost less to evaluate than the analog devices.
 
 At tt and ff_hot every code is identical and every figure moves by less than a tenth of its margin. The largest move, 0.034 ns of nonoverlap at tt, is a different cycle setting the minimum: over the 64 cycles the gap spans 1.59 to 2.00 ns in both runs, and its median moves by 0.003 ns.
@@ -47,4 +55,4 @@ At ss_cold `startup_cycles` moved from 2.5 to 4.0 against a tenth of margin of 0
 
 The cuts of both decks reproduce their whole runs, and a step of 3.9 ns in place of 4 ns changes the word as much as the load model does. The move of `startup_cycles` at ss_cold is therefore not a property of the load model, and no load short of the whole flip-flop will repeat the reference's word. The three codes that differ at ss_cold are each 1 LSB and move SNDR by 0.28 dB.
 
-Next: the change is kept. The converter is still 7 to 12 minutes over its budget of 20 a corner for the transistor run. The start-up count depends on FLASH2's power-up word, which the design does not set, and holding the sub-ADC latches in a known state while RST is high would make the figure repeatable.
+Next: the change is kept. The bench's `minutes = 70` stays, because it is already about twice the whole bench at ss_cold (35.39). The converter is still 7 to 12 minutes over its budget of 20 a corner for the transistor run. The start-up count depends on FLASH2's power-up word, which the design does not set, and holding the sub-ADC latches in a known state while RST is high would make the figure repeatable.
