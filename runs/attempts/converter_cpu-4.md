@@ -34,7 +34,7 @@ The d pin load was checked on its own before the converter runs: a small deck wi
 
 | Corner | Charge per d edge, full flip-flop | Charge per d edge, d pin stage | Largest charge difference | Largest delay difference |
 |---|---|---|---|---|
-| tt | 1.961 to 1.969 fC | 1.962 to 1.969 fC | 0.4% | 1.3 ps |
+| tt | 1.961 to 1.963 fC | 1.962 to 1.969 fC | 0.4% | 1.3 ps |
 | ss_cold | 1.615 to 1.617 fC | 1.617 fC | 0.1% | 0.1 ps |
 | ff_hot | 2.331 to 2.334 fC | 2.334 to 2.335 fC | 0.1% | 2.4 ps |
 
