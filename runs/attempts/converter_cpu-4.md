@@ -38,7 +38,7 @@ The d pin load was checked on its own before the converter runs: a small deck wi
 | ss_cold | 1.615 to 1.617 fC | 1.617 fC | 0.1% | 0.1 ps |
 | ff_hot | 2.331 to 2.334 fC | 2.334 to 2.335 fC | 0.1% | 2.4 ps |
 
-Analysis: the transistor run takes 21 to 28% less CPU than the reference, with the same iteration counts within 6%. The gain per iteration is smaller than the device count suggests (22% fewer devices, 48% of the time measured on the first 2 us), probably because the registers sit still between clock edges and cost less to evaluate than the analog devices.
+Analysis: the transistor run takes 21 to 28% less CPU than the reference, with the same iteration counts within 6%. Over the first 0.82 us at ss_cold, which hold the supply ramp and two cycles, the cut took 98 CPU seconds against 161 with the full registers. Over the whole run the gain per iteration is smaller than the device count suggests (22% fewer devices, 48% of the time measured on the first 2 us), probably because the registers sit still between clock edges and cost less to evaluate than the analog devices.
 
 At tt and ff_hot every code is identical and every figure moves by less than a tenth of its margin. The largest move, 0.034 ns of nonoverlap at tt, is a different cycle setting the minimum: over the 64 cycles the gap spans 1.59 to 2.00 ns in both runs, and its median moves by 0.003 ns.
 
@@ -53,6 +53,6 @@ At ss_cold `startup_cycles` moved from 2.5 to 4.0 against a tenth of margin of 0
 | d pin stages with the master node loaded by X6 and X7 | 00000001011111 | -6.97 mV, -1.36 mV |
 | d pin stages, as committed | 00110110100000 | 23.46 mV, 11.29 mV |
 
-The cuts of both decks reproduce their whole runs, and a step of 3.9 ns in place of 4 ns changes the word as much as the load model does. The move of `startup_cycles` at ss_cold is therefore not a property of the load model, and no load short of the whole flip-flop will repeat the reference's word. The three codes that differ at ss_cold are each 1 LSB and move SNDR by 0.28 dB.
+The cuts of both decks reproduce their whole runs, and a step of 3.9 ns in place of 4 ns changes the word as much as the load model does. The move of `startup_cycles` at ss_cold is therefore not a property of the load model, and no load model can be expected to repeat the reference's word, since the whole flip-flop does not repeat it with a 3.9 ns step. The three codes that differ at ss_cold are each 1 LSB and move SNDR by 0.28 dB.
 
-Next: the change is kept. The bench's `minutes = 70` stays, because it is already about twice the whole bench at ss_cold (35.39). The converter is still 7 to 12 minutes over its budget of 20 a corner for the transistor run. The start-up count depends on FLASH2's power-up word, which the design does not set, and holding the sub-ADC latches in a known state while RST is high would make the figure repeatable.
+Next: the change is kept. The bench's `minutes = 70` stays, because it is already about twice the whole bench at ss_cold (35.39). The transistor run is still 2 to 12 minutes over the budget of 20 a corner. The start-up count depends on FLASH2's power-up word, which the design does not set, and holding the sub-ADC latches in a known state while RST is high would make the figure repeatable.
