@@ -400,3 +400,14 @@ Flash input delays read during the supply ramp
    the supply ramp, where an interpolated crossing can be off by a
    nanosecond. ``flow/input_delays.py`` starts at the fifth rising edge of
    CLK, after which every crossing lies on a step of at most 0.17 ns.
+
+Start-up count set by an arbitrary power-up word at ss_cold
+   At ss_cold the FLASH2 comparators decide during the supply ramp, at about
+   345 ns with VDD near 1.1 V, on an input of almost nothing, and MDAC2
+   starts its first amplify phase from the word they settle on. Its common
+   mode at the first check read -1.4 mV with one word and 23.5 mV with
+   another, so ``startup_cycles`` reads 2.5 or 4.0 cycles. The word changes
+   with a 0.1 ns change of the largest time step, or with the register load of
+   the flash outputs. No fix is made, since both counts meet the 8-cycle
+   limit. Holding the sub-ADC latches in a known state while RST is high
+   would make the count repeatable.
