@@ -125,55 +125,56 @@ C {lab_pin.sym} 1200 1820 0 0 {name=l_M2_G lab=INN}
 C {lab_pin.sym} 1240 1790 0 1 {name=l_M2_S lab=tail}
 C {lab_pin.sym} 1240 1820 0 1 {name=l_M2_B lab=tail}
 T {folded cascode} 0 2120 0 0 0.4 0.4 {}
-C {sky130_fd_pr/nfet_01v8.sym} 100 2200 0 0 {name=MS1A L=0.3 W=12 nf=1 mult=1 ad=3.48 as=3.48 pd=24.58 ps=24.58 nrd=0.0241667 nrs=0.0241667 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 100 2200 0 0 {name=MS1A L=0.3 W=14.4 nf=1 mult=1 ad=4.176 as=4.176 pd=29.38 ps=29.38 nrd=0.0201389 nrs=0.0201389 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 120 2170 0 1 {name=l_MS1A_D lab=foldp}
 C {lab_pin.sym} 80 2200 0 0 {name=l_MS1A_G lab=xp}
 C {lab_pin.sym} 120 2230 0 1 {name=l_MS1A_S lab=VSS}
 C {lab_pin.sym} 120 2200 0 1 {name=l_MS1A_B lab=VSS}
 T {gates split across both sides sense the common mode only, width in step with the folded current so xp and the M5 mirror keep their level} 210 2190 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 660 2200 0 0 {name=MS1B L=0.3 W=12 nf=1 mult=1 ad=3.48 as=3.48 pd=24.58 ps=24.58 nrd=0.0241667 nrs=0.0241667 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 660 2200 0 0 {name=MS1B L=0.3 W=14.4 nf=1 mult=1 ad=4.176 as=4.176 pd=29.38 ps=29.38 nrd=0.0201389 nrs=0.0201389 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 680 2170 0 1 {name=l_MS1B_D lab=foldp}
 C {lab_pin.sym} 640 2200 0 0 {name=l_MS1B_G lab=xn}
 C {lab_pin.sym} 680 2230 0 1 {name=l_MS1B_S lab=VSS}
 C {lab_pin.sym} 680 2200 0 1 {name=l_MS1B_B lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 1220 2200 0 0 {name=MS2A L=0.3 W=12 nf=1 mult=1 ad=3.48 as=3.48 pd=24.58 ps=24.58 nrd=0.0241667 nrs=0.0241667 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1220 2200 0 0 {name=MS2A L=0.3 W=14.4 nf=1 mult=1 ad=4.176 as=4.176 pd=29.38 ps=29.38 nrd=0.0201389 nrs=0.0201389 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1240 2170 0 1 {name=l_MS2A_D lab=foldn}
 C {lab_pin.sym} 1200 2200 0 0 {name=l_MS2A_G lab=xn}
 C {lab_pin.sym} 1240 2230 0 1 {name=l_MS2A_S lab=VSS}
 C {lab_pin.sym} 1240 2200 0 1 {name=l_MS2A_B lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 1780 2200 0 0 {name=MS2B L=0.3 W=12 nf=1 mult=1 ad=3.48 as=3.48 pd=24.58 ps=24.58 nrd=0.0241667 nrs=0.0241667 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1780 2200 0 0 {name=MS2B L=0.3 W=14.4 nf=1 mult=1 ad=4.176 as=4.176 pd=29.38 ps=29.38 nrd=0.0201389 nrs=0.0201389 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1800 2170 0 1 {name=l_MS2B_D lab=foldn}
 C {lab_pin.sym} 1760 2200 0 0 {name=l_MS2B_G lab=xp}
 C {lab_pin.sym} 1800 2230 0 1 {name=l_MS2B_S lab=VSS}
 C {lab_pin.sym} 1800 2200 0 1 {name=l_MS2B_B lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 100 2500 0 0 {name=MNC1 L=0.3 W=20 nf=2 mult=1 ad=2.9 as=5.8 pd=20.58 ps=41.16 nrd=0.0145 nrs=0.0145 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 100 2500 0 0 {name=MNC1 L=0.3 W=30 nf=2 mult=1 ad=4.35 as=8.7 pd=30.58 ps=61.16 nrd=0.00966667 nrs=0.00966667 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 120 2470 0 1 {name=l_MNC1_D lab=xp}
 C {lab_pin.sym} 80 2500 0 0 {name=l_MNC1_G lab=vbnc}
 C {lab_pin.sym} 120 2530 0 1 {name=l_MNC1_S lab=foldp}
 C {lab_pin.sym} 120 2500 0 1 {name=l_MNC1_B lab=VSS}
-T {short to keep the folding pole near 2 GHz} 210 2490 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 660 2500 0 0 {name=MNC2 L=0.3 W=20 nf=2 mult=1 ad=2.9 as=5.8 pd=20.58 ps=41.16 nrd=0.0145 nrs=0.0145 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {short to keep the folding pole near 2 GHz, width in step with the top sources} 210 2490 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 660 2500 0 0 {name=MNC2 L=0.3 W=30 nf=2 mult=1 ad=4.35 as=8.7 pd=30.58 ps=61.16 nrd=0.00966667 nrs=0.00966667 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 680 2470 0 1 {name=l_MNC2_D lab=xn}
 C {lab_pin.sym} 640 2500 0 0 {name=l_MNC2_G lab=vbnc}
 C {lab_pin.sym} 680 2530 0 1 {name=l_MNC2_S lab=foldn}
 C {lab_pin.sym} 680 2500 0 1 {name=l_MNC2_B lab=VSS}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1220 2500 0 0 {name=MPC1 L=0.75 W=60 nf=6 mult=1 ad=8.7 as=11.6 pd=61.74 ps=82.32 nrd=0.00483333 nrs=0.00483333 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1220 2500 0 0 {name=MPC1 L=0.75 W=100 nf=10 mult=1 ad=14.5 as=17.4 pd=102.9 ps=123.48 nrd=0.0029 nrs=0.0029 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1240 2530 0 1 {name=l_MPC1_D lab=xp}
 C {lab_pin.sym} 1200 2500 0 0 {name=l_MPC1_G lab=vbpc}
 C {lab_pin.sym} 1240 2470 0 1 {name=l_MPC1_S lab=topp}
 C {lab_pin.sym} 1240 2500 0 1 {name=l_MPC1_B lab=VDD}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1780 2500 0 0 {name=MPC2 L=0.75 W=60 nf=6 mult=1 ad=8.7 as=11.6 pd=61.74 ps=82.32 nrd=0.00483333 nrs=0.00483333 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+T {width in step with the top sources} 1330 2490 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1780 2500 0 0 {name=MPC2 L=0.75 W=100 nf=10 mult=1 ad=14.5 as=17.4 pd=102.9 ps=123.48 nrd=0.0029 nrs=0.0029 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1800 2530 0 1 {name=l_MPC2_D lab=xn}
 C {lab_pin.sym} 1760 2500 0 0 {name=l_MPC2_G lab=vbpc}
 C {lab_pin.sym} 1800 2470 0 1 {name=l_MPC2_S lab=topn}
 C {lab_pin.sym} 1800 2500 0 1 {name=l_MPC2_B lab=VDD}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 100 2800 0 0 {name=MPT1 L=1 W=60 nf=6 mult=1 ad=8.7 as=11.6 pd=61.74 ps=82.32 nrd=0.00483333 nrs=0.00483333 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 100 2800 0 0 {name=MPT1 L=1 W=120 nf=12 mult=1 ad=17.4 as=20.3 pd=123.48 ps=144.06 nrd=0.00241667 nrs=0.00241667 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 120 2830 0 1 {name=l_MPT1_D lab=topp}
 C {lab_pin.sym} 80 2800 0 0 {name=l_MPT1_G lab=vbp}
 C {lab_pin.sym} 120 2770 0 1 {name=l_MPT1_S lab=VDD}
 C {lab_pin.sym} 120 2800 0 1 {name=l_MPT1_B lab=VDD}
-T {1.5 units, a small cascode share keeps the sink current and its noise down} 210 2790 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 660 2800 0 0 {name=MPT2 L=1 W=60 nf=6 mult=1 ad=8.7 as=11.6 pd=61.74 ps=82.32 nrd=0.00483333 nrs=0.00483333 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+T {three units, enough slew current for the Miller caps and no more, so the sink current and its noise stay low} 210 2790 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 660 2800 0 0 {name=MPT2 L=1 W=120 nf=12 mult=1 ad=17.4 as=20.3 pd=123.48 ps=144.06 nrd=0.00241667 nrs=0.00241667 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 680 2830 0 1 {name=l_MPT2_D lab=topn}
 C {lab_pin.sym} 640 2800 0 0 {name=l_MPT2_G lab=vbp}
 C {lab_pin.sym} 680 2770 0 1 {name=l_MPT2_S lab=VDD}
