@@ -29,6 +29,6 @@ The common-mode loop margins were 95.1 / 83.5 / 102.0 deg (SHA), 99.4 / 90.9 / 1
 
 Design as run: attempt 1 with the top sources MPT1/2 at W=120 (120 uA), the PMOS cascodes MPC1/2 at W=100, the NMOS cascodes MNC1/2 at W=30 and the sinks MS* at W=14.4, each widened with its current so that xp, foldp and topp keep their levels.
 
-Analysis: model_sndr is met at every corner with at least 2.1 dB of margin, and the 58 dB stretch is missed by 0.1 dB at tt, 0.2 dB at ss_cold and 0.9 dB at ff_hot. MDAC2's fitted gain at ss_cold is back to 7.83 (7.856 before). The noise is 23% to 30% lower than before (475 / 455 / 558 uV). The sinks carry 366 uA a side (203 uA before), so they are still the largest part of the OTA noise, but it is now referred through an input gm of about 3 mS. The power of one amplifier rose by 0.65 mW at tt, about 2 mW for the three.
+Analysis: model_sndr is met at every corner with at least 2.1 dB of margin, and the 58 dB stretch is missed by 0.1 dB at tt, 0.2 dB at ss_cold and 0.9 dB at ff_hot. MDAC2's fitted gain at ss_cold is back to 7.83 (7.856 before). The noise is 23% to 30% lower than before (475 / 455 / 558 uV). The sinks carry 371 uA a side (203 uA before), so they are still the largest part of the OTA noise, but it is now referred through an input gm of about 3 mS. The power of one amplifier rose by 0.65 mW at tt, about 2 mW for the three.
 
 Next step: for the stretch, the sinks' noise at ff_hot is the part to cut, which needs either less top current with a slew that still serves MDAC2 at ss_cold, or a lower gm/Id in the sinks and in M5 together with more M5 current for the SHA's second pole.
