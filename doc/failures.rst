@@ -373,7 +373,25 @@ Amplifier noise above its budget
    input at tt, ss_cold and ff_hot, against 190 uV in the plan's SNDR budget.
    The folded-cascode sinks of the OTA (nfet_01v8, 8/0.3 um, gates on the
    first-stage outputs) give 333 uV of the SHA amplifier's 426 uV. The model
-   SNDR then read 56.0, 56.1 and 55.0 dB.
+   SNDR then read 56.0, 56.1 and 55.0 dB. The input pair now has about 2.4
+   times the gm on twice the tail current, with the Miller capacitors doubled,
+   and the estimate reads 339, 349 and 389 uV.
+
+SHA phase margin lost to the larger Miller capacitors
+   With the Miller capacitors doubled and the nulling resistors unchanged,
+   the SHA phase margin at ss_cold fell from 62.3 to 55.9 degrees, because the
+   zero at 1/(RZ CC) moved down with CC. The resistors were shortened in
+   proportion (L from 2.5 to 1.2 um), which gives 62.5 degrees.
+
+Stage slew lost to a small top-source current
+   With the top sources cut to 60 uA on the 1.07 pF Miller capacitors, the
+   side whose NMOS cascode turns off in a large step slewed at about 56 V/us
+   against 154 V/us before. MDAC2's gain at ss_cold fell from 7.86 to 6.87 and
+   the model SNDR to 55.1 dB, while ``ota_settling`` still read 0.17 mV, since
+   its step is small. The top sources carry 120 uA, with the cascodes and
+   sinks widened in step. A change of the amplifier's currents or Miller
+   capacitors must be checked with the characterisation's stages deck or the
+   model, and not with ``ota_settling`` alone.
 
 Model stopped for a parameter file it could not read
    Python wrote numpy scalars with ``repr``, which numpy 2 prints as
