@@ -72,3 +72,17 @@ The comparator itself trips within 0.05 mV of its tap difference, so nearly all 
 | `noise_uv` | 475 | 455 | 558 |
 
 At tt the SHA part is 83 uV of kT/C on its 1.20 pF sampling caps and 426 uV rms of OTA noise at the SHA output in hold. The OTA's output noise density falls from 26 nV/rtHz at 10 MHz to 13 nV/rtHz at 400 MHz and to 5 nV/rtHz at 1 GHz. The whole band up to 10 GHz is integrated, which takes the next stage's sampling network to be wider than the OTA. The MDAC1 part is 72 uV of kT/C on 1.6 pF and 1.42 mV rms of OTA noise at its output, divided by 8. ngspice has no periodic noise analysis, so the figures are an estimate from the loops held in their active phase. The resistors that give those loops their dc point are made noiseless.
+
+## After the amplifier change
+
+The figures above are from the first-cut amplifier. With the wider input pair and doubled Miller capacitors of commit 139b47f (`runs/attempts/model_sndr-2.md`), the model bench at each corner (`signoff sim signoff/adc.toml model --corner CORNER`, schematic blocks, extracted front end) gave:
+
+| Figure | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| `noise_sha_uv` | 310.5 | 328.1 | 355.9 |
+| `noise_mdac1_uv` | 134.1 | 116.8 | 156.1 |
+| `noise_uv` | 338.9 | 348.8 | 389.4 |
+| `mdac2_gain` | 7.973 | 7.831 | 7.970 |
+| model `sndr_db` | 57.90 | 57.77 | 57.12 |
+
+At tt the SHA part is 83 uV of kT/C on 1.20 pF and 299 uV rms of amplifier noise at the SHA output. The CI run recorded in `runs/ci.md` gives the parameters of the committed design at every corner.
