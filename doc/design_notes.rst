@@ -529,11 +529,16 @@ between clock phases, so every OTA starts with its outputs and CMFB at their
 settled charge. The 64-conversion record (31 cycles of the input, 4.84 MHz,
 1 Vpp) starts 4 cycles after the first clock edge. ``startup_cycles`` checks
 every phase of the run, so a slower start-up would still show in full. Every
-flash output drives a sky130_fd_sc_hd__dfxtp_1 register, as it will drive the
-correction logic: FLASH1 and FLASH3 on a clkinv_1 copy of CLK (falling edge),
-FLASH2 on CLK. The codes are formed in Icarus by ``rtl/dcl.sv`` from the latch
-outputs at the register clock edges, less the register setup time from the
-kit's Liberty at that corner, so a late decision shows as a wrong code.
+flash output is loaded by the D pin stage of a sky130_fd_sc_hd__dfxtp_1
+register, as it will drive the correction logic: the kit's D-gated inverter
+and the master's transmission gate, with the clock pin's inverter on CLK
+(FLASH2) or on a clkinv_1 copy of it (FLASH1 and FLASH3). The rest of the
+flip-flop loads neither pin, and leaving it out cut the transistor run by 21 to
+28% with every code at tt and ff_hot unchanged (``runs/attempts/converter_cpu-4.md``).
+The codes are formed in Icarus by ``rtl/dcl.sv`` from the latch outputs at the
+register clock edges, less the register setup time from the kit's Liberty at
+that corner, so a late decision shows as a wrong code. The whole registers stay
+in the stress run of ``sha_sfdr``, where their own devices are judged.
 
 ``mdac1_residue`` drives stage 1 with MDAC2, FLASH2 and the FLASH3 input
 capacitance as its load, from the same supply ramp and power-on reset. Its 30
