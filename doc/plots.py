@@ -69,36 +69,20 @@ def linearity_plot(records, out):
     save(figure, out / "linearity.png")
 
 
-def level_plot(records, out):
-    table = rows(records / "sndr_level.csv")
+def corner_plot(records, out, name, axis_key, axis_label, title, png):
+    table = rows(records / name)
     figure, axis = plt.subplots(figsize=(6.4, 3.4))
     for corner in CORNERS:
-        points = [(float(row["level_dbfs"]), float(row["sndr_db"])) for row in table if row["corner"] == corner]
+        points = [(float(row[axis_key]), float(row["sndr_db"])) for row in table if row["corner"] == corner]
         if points:
             axis.plot(*zip(*points), marker="o", markersize=3, label=corner)
-    axis.set_xlabel("input level (dBFS)")
+    axis.set_xlabel(axis_label)
     axis.set_ylabel("SNDR (dB)")
-    axis.set_title("model, 4.92 MHz input", fontsize=8)
+    axis.set_title(title, fontsize=8)
     axis.grid(alpha=0.3)
     axis.legend(fontsize=7)
-    stamp(figure, "runs/records/sndr_level.csv (model)")
-    save(figure, out / "sndr_level.png")
-
-
-def frequency_plot(records, out):
-    table = rows(records / "sndr_frequency.csv")
-    figure, axis = plt.subplots(figsize=(6.4, 3.4))
-    for corner in CORNERS:
-        points = [(float(row["frequency_mhz"]), float(row["sndr_db"])) for row in table if row["corner"] == corner]
-        if points:
-            axis.plot(*zip(*points), marker="o", markersize=3, label=corner)
-    axis.set_xlabel("input frequency (MHz)")
-    axis.set_ylabel("SNDR (dB)")
-    axis.set_title("model, 1 Vpp input, 10 MS/s", fontsize=8)
-    axis.grid(alpha=0.3)
-    axis.legend(fontsize=7)
-    stamp(figure, "runs/records/sndr_frequency.csv (model)")
-    save(figure, out / "sndr_frequency.png")
+    stamp(figure, f"runs/records/{name} (model)")
+    save(figure, out / png)
 
 
 def residue_plot(records, out):
@@ -129,8 +113,9 @@ def main(arguments):
     out.mkdir(parents=True, exist_ok=True)
     spectrum_plot(records, out)
     linearity_plot(records, out)
-    level_plot(records, out)
-    frequency_plot(records, out)
+    corner_plot(records, out, "sndr_level.csv", "level_dbfs", "input level (dBFS)", "model, 4.92 MHz input", "sndr_level.png")
+    corner_plot(records, out, "sndr_frequency.csv", "frequency_mhz", "input frequency (MHz)", "model, 1 Vpp input, 10 MS/s",
+                "sndr_frequency.png")
     residue_plot(records, out)
 
 
