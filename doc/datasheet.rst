@@ -87,6 +87,82 @@ Pins
      - supply
      - 1.62 to 1.98 V
 
+Electrical characteristics
+--------------------------
+
+VDD = 1.8 V at 27 C (tt), 1.62 V at -40 C with slow devices and high
+resistors and capacitors (ss_cold), and 1.98 V at 105 C with fast devices and
+low resistors and capacitors (ff_hot). CLK is 10 MHz, the input is a coherent
+differential sine around VCM, and the references come through 5 ohm. Transistor
+figures come from the sign-off run of ``.ci/run`` on commit @CI@
+(``runs/ci.md``), with the front end from its extracted layout and every other
+block from its schematic. Transient simulation is noiseless, so the transistor
+SNDR holds no thermal noise. Model figures add the noise estimate and
+fixed-seed mismatch.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 12 10 10 10 24
+
+   * - Parameter
+     - Limit
+     - tt
+     - ss_cold
+     - ff_hot
+     - Source
+@ROWS@
+
+Power
+-----
+
+@POWER@
+
+Noise estimate
+--------------
+
+ngspice has no periodic noise analysis, so the converter's noise is an
+estimate. Each amplifier's output noise is taken from ``.noise`` of its loop
+held in the phase that the next stage samples, integrated from 10 kHz to
+10 GHz, and kT/C of the sampling capacitors is added. Referred to the input:
+
+@NOISE@
+
+The model adds this estimate as one Gaussian term at the SHA.
+
+Plots
+-----
+
+Every plot is made by ``make datasheet`` (``doc/plots.py``) from the records
+in ``runs/records/``, which ``make records`` writes from the model at each
+corner and from the transistor benches.
+
+.. figure:: spectrum.png
+
+   Model spectrum at tt, 4096 samples of a 4.92 MHz, 1 Vpp input, with noise
+   and mismatch.
+
+.. figure:: linearity.png
+
+   DNL and INL at tt from the model, ramp of 2^17 samples.
+
+.. figure:: sndr_level.png
+
+   SNDR against input level at 4.92 MHz, model, every corner.
+
+.. figure:: sndr_frequency.png
+
+   SNDR against input frequency at 1 Vpp, model, every corner.
+
+.. figure:: mdac1_residue.png
+
+   MDAC1 residue at the end of the amplify phase against its input, two
+   inputs near the edges of each sub-range, ``mdac1_residue`` bench
+   (schematic).
+
+.. figure:: sha_frontend.png
+
+   The drawn front end, made from its GDS by ``make layout-png``.
+
 Area
 ----
 
@@ -124,3 +200,8 @@ Area
 The estimates come from ``doc/area.py``, which sums the footprint of every
 device in the blocks' netlists with the spacing that the kit's rules ask
 around it and doubles the sum for wiring. Only the front end is drawn.
+
+Limitations
+-----------
+
+@LIMITS@

@@ -195,13 +195,11 @@ Amplifier
 ---------
 
 One ``ota`` cell serves the SHA and both MDACs. The first stage is a low-Vt PMOS
-input pair (L = 0.35 um, W = 256 um, gm about 3.1 mS at tt) on a 0.49 mA tail,
-folded into NMOS sinks and cascodes with 120 uA top sources, and the second
+input pair (240 uA tail) folded into NMOS sinks and cascodes, and the second
 stage is an NMOS common source with about 1.2 mA a side under low-Vt PMOS loads.
-Miller capacitors of 1.07 pF with res_high_po nulling resistors (W = 1.41 um,
-L = 1.2 um) set the crossover. The input common mode VCMI is 0.6 V, which leaves
-the tail about 0.3 V at ss_cold. One 40 uA bench current into IBIAS sets every
-bias.
+Miller capacitors of 0.52 pF with res_high_po nulling resistors set the
+crossover near 310 MHz. The input common mode VCMI is 0.6 V, which leaves the
+tail about 0.3 V at ss_cold. One 40 uA bench current into IBIAS sets every bias.
 
 Each sink of the folded cascode is split into two halves with their gates on
 both first-stage outputs. The halves sense the common mode only, so they set the
@@ -209,17 +207,13 @@ first-stage common mode and leave the differential gain alone. The sinks and
 the second-stage NMOS devices form a mirror at L = 0.3 um, so the output stage
 current follows the sink current.
 
-The sinks set the amplifier's noise. Each carries the whole folded current
-(371 uA a side), and in the kit's model a sink half gives 1.75 times the output
-noise power of an input device of similar gm. The input pair is therefore
-twice as wide as the first cut and runs on twice the tail current, which
-refers the sink noise through about 2.4 times the gm, and the Miller
-capacitors are doubled to hold the crossover. The noise estimate at the input
-fell from 475 to 339 uV rms at tt. The top sources cannot be cut further to
-lower the sink current, because the side whose NMOS cascode turns off in a
-large step is pulled up only by the top-source current through the Miller
-capacitor, and MDAC2 then slews at ss_cold (``runs/attempts/model_sndr-1.md``
-and ``-2.md``).
+The sinks set the amplifier's noise. Each carries the whole folded current,
+and its gm is about that of an input device, so they give 333 uV of the
+426 uV rms of amplifier noise at the SHA output at tt. An input pair of 2.4
+times the gm on twice the tail current, with the Miller capacitors doubled,
+brought the noise estimate at the input from 475 to 339 uV, but it cut the SHA
+output SFDR at ss_cold to 65.9 dB, so the first-cut amplifier is kept
+(``runs/attempts/model_sndr-1.md`` to ``-3.md``).
 
 The output common mode is held by a switched-capacitor loop. Sense capacitors
 (150 fF) tie both outputs to the control node of the PMOS loads. Refresh

@@ -373,9 +373,11 @@ Amplifier noise above its budget
    input at tt, ss_cold and ff_hot, against 190 uV in the plan's SNDR budget.
    The folded-cascode sinks of the OTA (nfet_01v8, 8/0.3 um, gates on the
    first-stage outputs) give 333 uV of the SHA amplifier's 426 uV. The model
-   SNDR then read 56.0, 56.1 and 55.0 dB. The input pair now has about 2.4
-   times the gm on twice the tail current, with the Miller capacitors doubled,
-   and the estimate reads 339, 349 and 389 uV.
+   SNDR then read 56.0, 56.1 and 55.0 dB. An input pair of about 2.4 times
+   the gm on twice the tail current, with the Miller capacitors doubled, gave
+   339, 349 and 389 uV and a model SNDR of 57.9, 57.8 and 57.1 dB, but see the
+   next entries. The first-cut amplifier is kept and the model SNDR at ff_hot
+   stays open.
 
 SHA phase margin lost to the larger Miller capacitors
    With the Miller capacitors doubled and the nulling resistors unchanged,
@@ -392,6 +394,13 @@ Stage slew lost to a small top-source current
    sinks widened in step. A change of the amplifier's currents or Miller
    capacitors must be checked with the characterisation's stages deck or the
    model, and not with ``ota_settling`` alone.
+
+SHA output SFDR lost to the lower-noise amplifier
+   With the wider input pair, the doubled Miller capacitors and 120 uA top
+   sources, the CI run on commit f05ad96 read an SHA output SFDR of 68.7,
+   65.9 and 83.3 dB against 78.8, 71.4 and 92.1 dB with the first-cut
+   amplifier, so ``frontend_sfdr`` was missed at ss_cold. The first-cut
+   amplifier was restored.
 
 Model stopped for a parameter file it could not read
    Python wrote numpy scalars with ``repr``, which numpy 2 prints as

@@ -107,74 +107,71 @@ C {lab_pin.sym} 660 1410 0 0 {name=l_CREF_c0 lab=bref}
 C {lab_pin.sym} 660 1470 0 0 {name=l_CREF_c1 lab=rout}
 T {miller cap, crossover near 16 MHz} 770 1430 0 0 0.2 0.2 {}
 T {input pair} 0 1740 0 0 0.4 0.4 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 100 1820 0 0 {name=MT L=1 W=480 nf=48 mult=1 ad=69.6 as=72.5 pd=493.92 ps=514.5 nrd=0.000604167 nrs=0.000604167 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 100 1820 0 0 {name=MT L=1 W=240 nf=24 mult=1 ad=34.8 as=37.7 pd=246.96 ps=267.54 nrd=0.00120833 nrs=0.00120833 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 120 1850 0 1 {name=l_MT_D lab=tail}
 C {lab_pin.sym} 80 1820 0 0 {name=l_MT_G lab=vbp}
 C {lab_pin.sym} 120 1790 0 1 {name=l_MT_S lab=VDD}
 C {lab_pin.sym} 120 1820 0 1 {name=l_MT_B lab=VDD}
-T {twelve units, 0.49 mA for the input gm} 210 1810 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 660 1820 0 0 {name=M1 L=0.35 W=256 nf=32 mult=1 ad=37.12 as=39.44 pd=265.28 ps=281.86 nrd=0.00113281 nrs=0.00113281 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 660 1820 0 0 {name=M1 L=0.5 W=90 nf=10 mult=1 ad=13.05 as=15.66 pd=92.9 ps=111.48 nrd=0.00322222 nrs=0.00322222 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 680 1850 0 1 {name=l_M1_D lab=foldp}
 C {lab_pin.sym} 640 1820 0 0 {name=l_M1_G lab=INP}
 C {lab_pin.sym} 680 1790 0 1 {name=l_M1_S lab=tail}
 C {lab_pin.sym} 680 1820 0 1 {name=l_M1_B lab=tail}
-T {gm 3 mS, short and wide, so the sinks' noise is small at the input; 300 MHz on the 1.07 pF Miller caps} 770 1810 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1220 1820 0 0 {name=M2 L=0.35 W=256 nf=32 mult=1 ad=37.12 as=39.44 pd=265.28 ps=281.86 nrd=0.00113281 nrs=0.00113281 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+T {gm 1.3 mS for 300 MHz on the 0.52 pF Miller caps} 770 1810 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1220 1820 0 0 {name=M2 L=0.5 W=90 nf=10 mult=1 ad=13.05 as=15.66 pd=92.9 ps=111.48 nrd=0.00322222 nrs=0.00322222 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1240 1850 0 1 {name=l_M2_D lab=foldn}
 C {lab_pin.sym} 1200 1820 0 0 {name=l_M2_G lab=INN}
 C {lab_pin.sym} 1240 1790 0 1 {name=l_M2_S lab=tail}
 C {lab_pin.sym} 1240 1820 0 1 {name=l_M2_B lab=tail}
 T {folded cascode} 0 2120 0 0 0.4 0.4 {}
-C {sky130_fd_pr/nfet_01v8.sym} 100 2200 0 0 {name=MS1A L=0.3 W=14.4 nf=1 mult=1 ad=4.176 as=4.176 pd=29.38 ps=29.38 nrd=0.0201389 nrs=0.0201389 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 100 2200 0 0 {name=MS1A L=0.3 W=8 nf=1 mult=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 nrd=0.03625 nrs=0.03625 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 120 2170 0 1 {name=l_MS1A_D lab=foldp}
 C {lab_pin.sym} 80 2200 0 0 {name=l_MS1A_G lab=xp}
 C {lab_pin.sym} 120 2230 0 1 {name=l_MS1A_S lab=VSS}
 C {lab_pin.sym} 120 2200 0 1 {name=l_MS1A_B lab=VSS}
-T {gates split across both sides sense the common mode only, width in step with the folded current so xp and the M5 mirror keep their level} 210 2190 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 660 2200 0 0 {name=MS1B L=0.3 W=14.4 nf=1 mult=1 ad=4.176 as=4.176 pd=29.38 ps=29.38 nrd=0.0201389 nrs=0.0201389 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {gates split across both sides sense the common mode only} 210 2190 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 660 2200 0 0 {name=MS1B L=0.3 W=8 nf=1 mult=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 nrd=0.03625 nrs=0.03625 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 680 2170 0 1 {name=l_MS1B_D lab=foldp}
 C {lab_pin.sym} 640 2200 0 0 {name=l_MS1B_G lab=xn}
 C {lab_pin.sym} 680 2230 0 1 {name=l_MS1B_S lab=VSS}
 C {lab_pin.sym} 680 2200 0 1 {name=l_MS1B_B lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 1220 2200 0 0 {name=MS2A L=0.3 W=14.4 nf=1 mult=1 ad=4.176 as=4.176 pd=29.38 ps=29.38 nrd=0.0201389 nrs=0.0201389 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1220 2200 0 0 {name=MS2A L=0.3 W=8 nf=1 mult=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 nrd=0.03625 nrs=0.03625 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1240 2170 0 1 {name=l_MS2A_D lab=foldn}
 C {lab_pin.sym} 1200 2200 0 0 {name=l_MS2A_G lab=xn}
 C {lab_pin.sym} 1240 2230 0 1 {name=l_MS2A_S lab=VSS}
 C {lab_pin.sym} 1240 2200 0 1 {name=l_MS2A_B lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 1780 2200 0 0 {name=MS2B L=0.3 W=14.4 nf=1 mult=1 ad=4.176 as=4.176 pd=29.38 ps=29.38 nrd=0.0201389 nrs=0.0201389 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1780 2200 0 0 {name=MS2B L=0.3 W=8 nf=1 mult=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 nrd=0.03625 nrs=0.03625 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1800 2170 0 1 {name=l_MS2B_D lab=foldn}
 C {lab_pin.sym} 1760 2200 0 0 {name=l_MS2B_G lab=xp}
 C {lab_pin.sym} 1800 2230 0 1 {name=l_MS2B_S lab=VSS}
 C {lab_pin.sym} 1800 2200 0 1 {name=l_MS2B_B lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 100 2500 0 0 {name=MNC1 L=0.3 W=30 nf=2 mult=1 ad=4.35 as=8.7 pd=30.58 ps=61.16 nrd=0.00966667 nrs=0.00966667 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 100 2500 0 0 {name=MNC1 L=0.3 W=20 nf=2 mult=1 ad=2.9 as=5.8 pd=20.58 ps=41.16 nrd=0.0145 nrs=0.0145 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 120 2470 0 1 {name=l_MNC1_D lab=xp}
 C {lab_pin.sym} 80 2500 0 0 {name=l_MNC1_G lab=vbnc}
 C {lab_pin.sym} 120 2530 0 1 {name=l_MNC1_S lab=foldp}
 C {lab_pin.sym} 120 2500 0 1 {name=l_MNC1_B lab=VSS}
-T {short to keep the folding pole near 2 GHz, width in step with the top sources} 210 2490 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 660 2500 0 0 {name=MNC2 L=0.3 W=30 nf=2 mult=1 ad=4.35 as=8.7 pd=30.58 ps=61.16 nrd=0.00966667 nrs=0.00966667 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {short to keep the folding pole near 2 GHz} 210 2490 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 660 2500 0 0 {name=MNC2 L=0.3 W=20 nf=2 mult=1 ad=2.9 as=5.8 pd=20.58 ps=41.16 nrd=0.0145 nrs=0.0145 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 680 2470 0 1 {name=l_MNC2_D lab=xn}
 C {lab_pin.sym} 640 2500 0 0 {name=l_MNC2_G lab=vbnc}
 C {lab_pin.sym} 680 2530 0 1 {name=l_MNC2_S lab=foldn}
 C {lab_pin.sym} 680 2500 0 1 {name=l_MNC2_B lab=VSS}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1220 2500 0 0 {name=MPC1 L=0.75 W=100 nf=10 mult=1 ad=14.5 as=17.4 pd=102.9 ps=123.48 nrd=0.0029 nrs=0.0029 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1220 2500 0 0 {name=MPC1 L=0.75 W=60 nf=6 mult=1 ad=8.7 as=11.6 pd=61.74 ps=82.32 nrd=0.00483333 nrs=0.00483333 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1240 2530 0 1 {name=l_MPC1_D lab=xp}
 C {lab_pin.sym} 1200 2500 0 0 {name=l_MPC1_G lab=vbpc}
 C {lab_pin.sym} 1240 2470 0 1 {name=l_MPC1_S lab=topp}
 C {lab_pin.sym} 1240 2500 0 1 {name=l_MPC1_B lab=VDD}
-T {width in step with the top sources} 1330 2490 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1780 2500 0 0 {name=MPC2 L=0.75 W=100 nf=10 mult=1 ad=14.5 as=17.4 pd=102.9 ps=123.48 nrd=0.0029 nrs=0.0029 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1780 2500 0 0 {name=MPC2 L=0.75 W=60 nf=6 mult=1 ad=8.7 as=11.6 pd=61.74 ps=82.32 nrd=0.00483333 nrs=0.00483333 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1800 2530 0 1 {name=l_MPC2_D lab=xn}
 C {lab_pin.sym} 1760 2500 0 0 {name=l_MPC2_G lab=vbpc}
 C {lab_pin.sym} 1800 2470 0 1 {name=l_MPC2_S lab=topn}
 C {lab_pin.sym} 1800 2500 0 1 {name=l_MPC2_B lab=VDD}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 100 2800 0 0 {name=MPT1 L=1 W=120 nf=12 mult=1 ad=17.4 as=20.3 pd=123.48 ps=144.06 nrd=0.00241667 nrs=0.00241667 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 100 2800 0 0 {name=MPT1 L=1 W=80 nf=8 mult=1 ad=11.6 as=14.5 pd=82.32 ps=102.9 nrd=0.003625 nrs=0.003625 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 120 2830 0 1 {name=l_MPT1_D lab=topp}
 C {lab_pin.sym} 80 2800 0 0 {name=l_MPT1_G lab=vbp}
 C {lab_pin.sym} 120 2770 0 1 {name=l_MPT1_S lab=VDD}
 C {lab_pin.sym} 120 2800 0 1 {name=l_MPT1_B lab=VDD}
-T {three units, enough slew current for the Miller caps and no more, so the sink current and its noise stay low} 210 2790 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 660 2800 0 0 {name=MPT2 L=1 W=120 nf=12 mult=1 ad=17.4 as=20.3 pd=123.48 ps=144.06 nrd=0.00241667 nrs=0.00241667 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 660 2800 0 0 {name=MPT2 L=1 W=80 nf=8 mult=1 ad=11.6 as=14.5 pd=82.32 ps=102.9 nrd=0.003625 nrs=0.003625 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 680 2830 0 1 {name=l_MPT2_D lab=topn}
 C {lab_pin.sym} 640 2800 0 0 {name=l_MPT2_G lab=vbp}
 C {lab_pin.sym} 680 2770 0 1 {name=l_MPT2_S lab=VDD}
@@ -203,20 +200,20 @@ C {lab_pin.sym} 1760 3180 0 0 {name=l_M8_G lab=cmc}
 C {lab_pin.sym} 1800 3150 0 1 {name=l_M8_S lab=VDD}
 C {lab_pin.sym} 1800 3180 0 1 {name=l_M8_B lab=VDD}
 T {compensation} 0 3480 0 0 0.4 0.4 {}
-C {sky130_fd_pr/res_high_po.sym} 100 3560 0 0 {name=RZ1 W=1.41 L=1.2 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 100 3560 0 0 {name=RZ1 W=1.41 L=2.5 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 100 3530 0 0 {name=l_RZ1_P lab=xp}
 C {lab_pin.sym} 100 3590 0 0 {name=l_RZ1_M lab=zp}
 C {lab_pin.sym} 80 3560 0 0 {name=l_RZ1_B lab=VSS}
-T {zero above the sha crossover, shortened with the larger Miller caps to keep the zero in place} 210 3550 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 660 3560 0 0 {name=RZ2 W=1.41 L=1.2 model=res_high_po spiceprefix=X mult=1}
+T {zero above the sha crossover} 210 3550 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 660 3560 0 0 {name=RZ2 W=1.41 L=2.5 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 660 3530 0 0 {name=l_RZ2_P lab=xn}
 C {lab_pin.sym} 660 3590 0 0 {name=l_RZ2_M lab=zn}
 C {lab_pin.sym} 640 3560 0 0 {name=l_RZ2_B lab=VSS}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1220 3560 0 0 {name=CC1 model=cap_mim_m3_1 W=23 L=23 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1220 3560 0 0 {name=CC1 model=cap_mim_m3_1 W=16 L=16 MF=1 spiceprefix=X}
 C {lab_pin.sym} 1220 3530 0 0 {name=l_CC1_c0 lab=zp}
 C {lab_pin.sym} 1220 3590 0 0 {name=l_CC1_c1 lab=OUTP}
-T {1.07 pF} 1330 3550 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1780 3560 0 0 {name=CC2 model=cap_mim_m3_1 W=23 L=23 MF=1 spiceprefix=X}
+T {0.52 pF} 1330 3550 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1780 3560 0 0 {name=CC2 model=cap_mim_m3_1 W=16 L=16 MF=1 spiceprefix=X}
 C {lab_pin.sym} 1780 3530 0 0 {name=l_CC2_c0 lab=zn}
 C {lab_pin.sym} 1780 3590 0 0 {name=l_CC2_c1 lab=OUTN}
 T {common-mode sense} 0 3860 0 0 0.4 0.4 {}

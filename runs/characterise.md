@@ -85,4 +85,4 @@ The figures above are from the first-cut amplifier. With the wider input pair an
 | `mdac2_gain` | 7.973 | 7.831 | 7.970 |
 | model `sndr_db` | 57.90 | 57.77 | 57.12 |
 
-At tt the SHA part is 83 uV of kT/C on 1.20 pF and 299 uV rms of amplifier noise at the SHA output. The CI run recorded in `runs/ci.md` gives the parameters of the committed design at every corner.
+At tt the SHA part is 83 uV of kT/C on 1.20 pF and 299 uV rms of amplifier noise at the SHA output. That amplifier cut the SHA output SFDR at ss_cold to 65.9 dB (`runs/attempts/model_sndr-3.md`), so the first-cut amplifier is kept and the figures of the sections above hold for it.
