@@ -51,9 +51,9 @@ Figures not yet met, and every part not built yet, are listed in `signoff/pendin
 
 ## Getting started
 
-The project needs the tools of the chip machine on PATH: ngspice, xschem, Magic, KLayout, Icarus Verilog and `signoff`, the sign-off command. It also needs the SKY130 kit under `$PDK_ROOT` and Python 3 with numpy, scipy and pytest, which the commands below install.
+The project needs the tools of the chip machine on PATH: ngspice, xschem, Magic, KLayout, Icarus Verilog, OpenROAD with its flow scripts, Yosys and `signoff`, the sign-off command. It also needs the SKY130 kit under `$PDK_ROOT` and Python 3 with numpy, scipy and pytest, which the commands below install.
 
-Run the converter at the typical corner and print its codes and SNDR. This also installs the Python packages, builds the netlists and draws the front end, and the simulation takes about 30 minutes on one core:
+Run the converter at the typical corner and print its codes and SNDR. This also installs the Python packages, builds the netlists and draws the front end. The transistor run takes about 27 minutes on one core, and the bench then characterises the blocks (about 3 minutes) and prints the model's codes for the same input and their rms difference from the transistor codes:
 
     make sim
 
@@ -63,7 +63,7 @@ Pass the tests (install, build the netlists and the layout, run pytest):
 
 `make check` runs the sign-off over every corner, first `signoff run signoff/frontend.toml` (the drawn front end on its own: DRC, LVS and its switch rows) and then `signoff run signoff/adc.toml` (the converter). `signoff` is a tool the project needs. Its last line gives the verdict, and only SIGNOFF PASS is signed off. `.ci/run` runs `make test`, then both sign-offs, and prints `signoff/pending`.
 
-Other targets: `make layout` draws the front end with Magic into `build/layout/`, `make layout-png` makes `doc/sha_frontend.png` from the GDS with KLayout, `make kit-stress CORNER=ff_hot` repeats the device-voltage run with every standard cell from its extracted layout, and `make crossings` runs the shortest bench of each block at the crossings of the supply, temperature and passive ranges (outside CI, results in `runs/crossings.md`).
+Other targets: `make layout` draws the front end with Magic into `build/layout/`, `make layout-png` makes `doc/sha_frontend.png` from the GDS with KLayout, `make logic` runs the self-checking bench of the correction logic around the model, `make flow` takes the correction logic through the stock OpenROAD flow into `build/flow/`, `make kit-stress CORNER=ff_hot` repeats the device-voltage run with every standard cell from its extracted layout, and `make crossings` runs the shortest bench of each block at the crossings of the supply, temperature and passive ranges (outside CI, results in `runs/crossings.md`). `make records` writes the long model records (DNL and INL from a ramp of 2^17 samples, SNDR against input frequency and level at every corner), the MDAC1 residue table and the power of each block into `runs/records/`, and `make datasheet` draws the datasheet's plots from them. Both stay outside CI.
 
 ## Layout of the repository
 
@@ -73,9 +73,11 @@ Other targets: `make layout` draws the front end with Magic into `build/layout/`
 | `spice/` | hand-written levels above the leaf cells: `sha`, `subadc`, `flash`, `stage`, `adc` |
 | `layout/` | Magic script of the front end and the KLayout script of its picture |
 | `rtl/dcl.sv` | digital correction logic |
-| `benches/` | ngspice decks and command benches that signoff runs |
-| `adc/` | measurement package (spectra, device stress, residue error, trip points, code alignment, raw files, netlists, Liberty) |
+| `model/` | real-number SystemVerilog model of the SHA, the MDACs and the sub-ADCs |
+| `flow/` | OpenROAD flow configuration, SDC and script of the correction logic |
+| `benches/` | ngspice decks, command benches that signoff runs, and the model and logic testbenches |
+| `adc/` | measurement package (spectra, device stress, residue error, trip points, code alignment, linearity, raw files, netlists, Liberty, model runs) |
 | `tests/` | pytest tests of the measurement package, and the planted faults in `tests/faults/` |
 | `signoff/` | the sign-off configurations, the locked limits and the list of open items |
-| `doc/` | design notes, the design review, the design failures and the layout picture |
-| `runs/` | recorded runs: CI, CPU time, transient settings, crossings and the attempts at unmet rows |
+| `doc/` | datasheet, design notes, the design review, the design failures, the plots and their script |
+| `runs/` | recorded runs: CI, CPU time, transient settings, crossings, characterisation, flow, long model records and the attempts at unmet rows |
