@@ -14,8 +14,8 @@ Operation
 ---------
 
 The converter is clocked by CLK. While CLK is high the SHA tracks the input,
-and it samples when its early phase PH1E falls, about 0.4 to 0.6 ns after the
-CLK falling edge. While CLK is low the SHA holds, MDAC1 samples the held value
+and it samples as its early phase PH1E falls. The sampling switch opens early
+in that edge, so the input is taken 0.19 to 0.22 ns after the CLK falling edge. While CLK is low the SHA holds, MDAC1 samples the held value
 and FLASH1 decides after PH2E falls, near the CLK rising edge. MDAC1 then
 amplifies its residue (8 Vin - D1 VR) while CLK is high, and MDAC2 and FLASH2
 take it when PH1E falls. MDAC2 amplifies while CLK is low, and FLASH3 decides
@@ -94,7 +94,7 @@ VDD = 1.8 V at 27 C (tt), 1.62 V at -40 C with slow devices and high
 resistors and capacitors (ss_cold), and 1.98 V at 105 C with fast devices and
 low resistors and capacitors (ff_hot). CLK is 10 MHz, the input is a coherent
 differential sine around VCM, and the references come through 5 ohm. Transistor
-figures come from the sign-off run of ``.ci/run`` on commit @CI@
+figures come from the sign-off run of ``.ci/run`` on commit e2e03a5
 (``runs/ci.md``), with the front end from its extracted layout and every other
 block from its schematic. Transient simulation is noiseless, so the transistor
 SNDR holds no thermal noise. Model figures add the noise estimate and
@@ -110,12 +110,189 @@ fixed-seed mismatch.
      - ss_cold
      - ff_hot
      - Source
-@ROWS@
+   * - Resolution
+     -
+     - 10 bits
+     -
+     -
+     -
+   * - Sample rate
+     -
+     - 10 MS/s
+     -
+     -
+     -
+   * - SNDR, 64 conversions of a 4.84 MHz, 1 Vpp input
+     - at least 55 dB
+     - 62.3 dB
+     - 61.3 dB
+     - 62.8 dB
+     - transistors, ``converter``
+   * - SFDR of the same codes
+     -
+     - 69.0 dB
+     - 67.5 dB
+     - 70.7 dB
+     - transistors, ``converter``
+   * - SNDR, 4096 samples of a 4.92 MHz, 1 Vpp input, noise and mismatch
+     - at least 55 dB
+     - 56.0 dB
+     - 56.2 dB
+     - 55.0 dB (54.96, open)
+     - model, ``model``
+   * - SFDR of the same codes
+     -
+     - 78.8 dB
+     - 76.1 dB
+     - 78.2 dB
+     - model, ``model``
+   * - ENOB of the same codes
+     -
+     - 9.02
+     - 9.04
+     - 8.84
+     - model, ``model``
+   * - Model against transistor codes, 64 conversions
+     - at most 1 LSB rms
+     - 0.31 LSB
+     - 0.47 LSB
+     - 0.00 LSB
+     - model and transistors, ``converter``
+   * - Largest DNL, ramp of 2^17 samples
+     -
+     - 0.41 LSB
+     - 0.44 LSB
+     - 0.40 LSB
+     - model, ``make records``
+   * - Largest INL, same ramp
+     -
+     - 0.35 LSB
+     - 0.54 LSB
+     - 0.35 LSB
+     - model, ``make records``
+   * - Missing codes
+     -
+     - none
+     - none
+     - none
+     - model, ``make records``
+   * - Power from the supply, references and bias inputs
+     - at most 36 mW at tt
+     - 19.8 mW
+     - 16.0 mW
+     - 23.6 mW
+     - transistors, ``converter``
+   * - Start-up from the supply ramp
+     - at most 8 cycles
+     - 2.0 cycles
+     - 4.0 cycles
+     - 3.0 cycles
+     - transistors, ``converter``
+   * - SHA output SFDR, 1.024 Vpp at 4.92 MHz
+     - at least 68 dB
+     - 78.8 dB
+     - 71.4 dB
+     - 92.1 dB
+     - extracted front end, ``sha_sfdr``
+   * - Largest voltage on a 1.8 V device
+     - at most 2.05 V
+     - 2.31 V (open)
+     - 2.05 V
+     - 2.34 V (open)
+     - extracted front end, ``sha_sfdr``
+   * - Sampling switch on-resistance, largest over 0.644 to 1.156 V
+     - at most 40 ohm
+     - 20.1 ohm
+     - 21.4 ohm
+     - 20.7 ohm
+     - extracted front end, ``frontend_ron``
+   * - Sampling switch on-resistance, spread over the same range
+     - at most 5 ohm
+     - 0.40 ohm
+     - 0.31 ohm
+     - 0.39 ohm
+     - extracted front end, ``frontend_ron``
+   * - Sampling instant after the CLK falling edge
+     -
+     - 0.198 ns
+     - 0.219 ns
+     - 0.192 ns
+     - characterisation
+   * - Amplifier DC gain in the MDAC1 loop
+     - at least 72 dB
+     - 82.9 dB
+     - 84.3 dB
+     - 80.8 dB
+     - schematic, ``loops``
+   * - Phase margin, SHA / MDAC1 / MDAC2 loops
+     - at least 60 deg
+     - 73 / 93 / 93 deg
+     - 62 / 105 / 102 deg
+     - 70 / 91 / 91 deg
+     - schematic, ``loops``
+   * - Phase margin, CMFB reference amplifier
+     - at least 45 deg
+     - 82.8 deg
+     - 83.9 deg
+     - 82.5 deg
+     - schematic, ``loops``
+   * - MDAC1 residue error, every sub-range
+     - at most 3 mV
+     - 0.67 mV
+     - 1.05 mV
+     - 0.94 mV
+     - schematic, ``mdac1_residue``
+   * - Comparator offset sigma, 40 samples, outer taps
+     - at most 8 mV
+     - 5.06 mV
+     - 5.08 mV
+     - 5.13 mV
+     - schematic, ``comparator_offset``
+   * - Clock non-overlap under the converter's loads
+     - at least 1.0 ns
+     - 1.63 ns
+     - 2.84 ns
+     - 1.18 ns
+     - transistors, ``converter``
+   * - Input-referred noise
+     -
+     - 475 uV rms
+     - 455 uV rms
+     - 558 uV rms
+     - estimate from ``.noise``, characterisation
 
 Power
 -----
 
-@POWER@
+Power by block at tt, from a 12-cycle whole-converter run with each block's
+supply fed through a 1 mohm meter resistor (``power_blocks`` bench, ``make
+records``, design of commit e2e03a5, schematic blocks and extracted front end).
+Each amplifier is a class-A stage and takes most of its block's power.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Block
+     - Power
+   * - SHA (front end and amplifier)
+     - 5.71 mW
+   * - Stage 1 (MDAC1, amplifier, decoders, FLASH1)
+     - 6.44 mW
+   * - Stage 2 (MDAC2, amplifier, decoders, FLASH2)
+     - 6.44 mW
+   * - FLASH3
+     - 0.82 mW
+   * - Clock generator
+     - 0.09 mW
+   * - References (VREFP, VREFN, VCM, VCMI) and their ladders
+     - 0.06 mW
+   * - Bias inputs (3 x 40 uA)
+     - 0.22 mW
+   * - Total, with the correction logic registers as load
+     - 19.78 mW
+
+The correction logic itself is not in this run. The routed block holds 299
+cells, 95 of them registers.
 
 Noise estimate
 --------------
@@ -125,7 +302,30 @@ estimate. Each amplifier's output noise is taken from ``.noise`` of its loop
 held in the phase that the next stage samples, integrated from 10 kHz to
 10 GHz, and kT/C of the sampling capacitors is added. Referred to the input:
 
-@NOISE@
+.. list-table::
+   :header-rows: 1
+
+   * - Part (estimate)
+     - tt
+     - ss_cold
+     - ff_hot
+   * - SHA: kT/C on 1.2 pF and the amplifier in hold
+     - 434 uV
+     - 424 uV
+     - 510 uV
+   * - MDAC1: kT/C on 1.6 pF and the amplifier, referred through 8
+     - 192 uV
+     - 164 uV
+     - 223 uV
+   * - Total with the later stages
+     - 475 uV
+     - 455 uV
+     - 558 uV
+
+The figures come from the ``model`` bench of the CI run on commit e2e03a5.
+The amplifier's folded-cascode sinks give most of its noise, which is above
+the 190 uV that the plan's SNDR budget allowed, so the model SNDR at ff_hot
+sits at the 55 dB limit.
 
 The model adds this estimate as one Gaussian term at the SHA.
 
@@ -204,4 +404,19 @@ around it and doubles the sum for wiring. Only the front end is drawn.
 Limitations
 -----------
 
-@LIMITS@
+The following rows of the specification are not met, and stand in
+``signoff/pending`` with their best figures and the attempts behind them.
+
+- Device voltage. The correction logic registers on the FLASH1 outputs (kit
+  flip-flops) lift an inner node of their master latch 0.2 to 0.3 V above
+  VDD, and the clock generator's kit cells reach 2.12 V at ff_hot from their
+  extracted layout, against the 2.05 V limit. The project's own cells stay
+  within it.
+- Model SNDR at ff_hot. The noise estimate at ff_hot, set by the folded
+  cascode sinks of the amplifier, leaves the model 0.04 dB under 55 dB there.
+- CPU time of the sign-off run, which is over the budget that a 2-core
+  machine needs to finish CI within its limit.
+
+The on-chip reference with its buffer and the output decimator are not part
+of this design yet. The clock, the references and the bias currents come from
+outside.

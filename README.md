@@ -15,19 +15,20 @@ The clock, the power-on reset, the references (VREFP 1.156 V, VREFN 0.644 V, VCM
 
 ## Results
 
-The figures below come from one run of `.ci/run` on a clean clone of commit d9e218f (`runs/ci.md`; commit a8e1c11 gave the same figures), which runs `signoff run signoff/frontend.toml` and `signoff run signoff/adc.toml`. The front end (both bootstrap switches, the sampling switches and the SHA capacitors) is simulated from its extracted layout with coupling capacitance, and every other block from its schematic (xschem netlists with junction areas and estimated wire loads). The model is not built yet, so no figure comes from it.
+The figures below come from one run of `.ci/run` on a clean clone of commit e2e03a5 (`runs/ci.md`), which runs `signoff run signoff/frontend.toml` and `signoff run signoff/adc.toml`. The front end (both bootstrap switches, the sampling switches and the SHA capacitors) is simulated from its extracted layout with coupling capacitance, and every other block from its schematic (xschem netlists with junction areas and estimated wire loads). Model figures come from the real-number model in `model/` with its parameters measured at the same corner, and the logic figures from `rtl/dcl.sv` in Icarus and through the OpenROAD flow.
 
 | Row | Limit | tt | ss_cold | ff_hot | Source | Status |
 |---|---|---|---|---|---|---|
-| SNDR, 64 transistor conversions (converter) | >= 55 dB | 62.3 dB | 61.0 dB | 62.8 dB | schematic, extracted front end | met |
-| SFDR of the converter codes (information) |  | 69.0 dB | 66.8 dB | 70.7 dB | schematic, extracted front end |  |
+| SNDR, 64 transistor conversions (converter) | >= 55 dB | 62.3 dB | 61.3 dB | 62.8 dB | schematic, extracted front end | met |
+| SFDR of the converter codes (information) |  | 69.0 dB | 67.5 dB | 70.7 dB | schematic, extracted front end |  |
 | Power, converter (tt only) | <= 36 mW | 19.8 mW | 16.0 mW | 23.6 mW | schematic, extracted front end | met |
-| Start-up from the supply ramp (converter) | <= 8 cycles | 2.0 | 2.5 | 3.0 | schematic, extracted front end | met |
-| Clock non-overlap under the real loads (project row) | >= 1.0 ns | 1.59 ns | 2.84 ns | 1.19 ns | schematic, extracted front end | met |
-| FLASH1 settled before MDAC1 amplifies (project row) | >= 0.3 ns | 1.45 ns | 2.64 ns | 1.12 ns | schematic, extracted front end | met |
+| Start-up from the supply ramp (converter) | <= 8 cycles | 2.0 | 4.0 | 3.0 | schematic, extracted front end | met |
+| Model against transistor codes, same 64 conversions | <= 1 LSB rms | 0.31 | 0.47 | 0.00 | model and schematic | met |
+| SNDR, 4096 samples with noise and mismatch (model) | >= 55 dB | 56.0 dB | 56.2 dB | 54.96 dB | model | open at ff_hot; 58 dB stretch missed |
+| Clock non-overlap under the real loads (project row) | >= 1.0 ns | 1.63 ns | 2.84 ns | 1.18 ns | schematic, extracted front end | met |
+| FLASH1 settled before MDAC1 amplifies (project row) | >= 0.3 ns | 1.45 ns | 2.62 ns | 1.10 ns | schematic, extracted front end | met |
 | SHA output SFDR, full scale (sha_sfdr) | >= 68 dB | 78.8 dB | 71.4 dB | 92.1 dB | extracted front end | met; 74 dB stretch missed at ss_cold |
 | Thin-device voltage in that run, every device | <= 2.05 V | 2.31 V | 2.05 V | 2.34 V | extracted front end, kit SPICE | open (correction logic registers) |
-| Thin-device voltage, own cells only (information) |  | 1.86 V | 1.74 V | 2.04 V | extracted front end |  |
 | OTA DC gain in the MDAC1 loop (loops) | >= 72 dB | 82.9 dB | 84.3 dB | 80.8 dB | schematic | met |
 | Phase margin SHA / MDAC1 / MDAC2 | >= 60 deg | 73.4 / 93.2 / 93.2 | 62.3 / 105.5 / 102.4 | 70.3 / 90.8 / 91.3 | schematic | met |
 | CM loop margin SHA / MDAC1 / MDAC2 | >= 45 deg | 93.5 / 97.6 / 99.1 | 80.3 / 90.3 / 93.6 | 101.0 / 104.8 / 105.9 | schematic | met |
@@ -39,15 +40,18 @@ The figures below come from one run of `.ci/run` on a clean clone of commit d9e2
 | Sampling switch Ron, largest / spread, drawn front end (frontend.toml) | <= 40 / 5 ohm | 20.1 / 0.40 | 21.4 / 0.31 | 20.7 / 0.39 | extracted front end | met |
 | Sampling switch Ron, largest / spread, switch alone (project rows) | <= 40 / 5 ohm | 20.4 / 0.41 | 21.6 / 0.39 | 21.1 / 0.39 | schematic | met |
 | MDAC1 settling error after a VR step (project row) | <= 0.7 mV | 0.04 mV | 0.17 mV | 0.04 mV | schematic | met |
-| Model SNDR, model agreement, logic, flow |  |  |  |  |  | not built |
+| Correction logic: failures / vectors / unknown bits after reset (logic) | 0 / >= 4096 / 0 | 0 / 9,650 / 0 |  |  | RTL in Icarus, no corner | met |
+| Correction logic flow: violations / slack slow / slack fast (flow) | 0 / >= 0 / >= 0 ns | 0 / 1.245 / 0.106 ns |  |  | routed, OpenRCX parasitics, 5% derate | met |
 
-The SHA spectrum bench samples the SHA output at the end of each hold phase with MDAC1 and FLASH1 as its load. Transient simulation in ngspice is noiseless, so the SNDR figures hold no thermal noise. The noise estimate from `.noise` is not made yet.
+The planted faults (a half-width ladder segment, MDAC1 flip capacitors at the wrong size, FLASH2 captured on the wrong edge, and the sampler's p-well tied to VSS in the layout) are each caught.
+
+Transient simulation in ngspice is noiseless, so the transistor SNDR figures hold no thermal noise. The model adds the noise estimate from `.noise` (an estimate, since ngspice has no periodic noise analysis) and fixed-seed capacitor and comparator mismatch. The datasheet, `doc/datasheet.rst`, gives the converter's characteristics with the source of each figure.
 
 The drawn front end measures 205 x 136 um (27,880 um2, signoff's `sha_frontend.area_um2`) and passes DRC and LVS in `signoff/frontend.toml`.
 
 ![front end layout](doc/sha_frontend.png)
 
-Figures not yet met, and every part not built yet, are listed in `signoff/pending`, which CI prints.
+Figures not yet met, and the parts of the specification not built yet (the on-chip reference and the output decimator), are listed in `signoff/pending`, which CI prints.
 
 ## Getting started
 

@@ -95,3 +95,22 @@ The `flow` bench runs `rtl/dcl.sv` through the stock OpenROAD flow on one thread
 | Printed `cpu_minutes`, with make and both OpenSTA sessions | 320 (5.33 minutes) |
 
 Pin access takes 93 s of global routing and 95 s of detailed routing, two thirds of the run, for 257 pins in 37 distinct cell placements. The same configuration at 40% took 4.37 minutes alone on the machine, and `make flow` took 5.61 minutes beside the run above. The bench's `minutes = 15` leaves about three times the loaded figure.
+
+## Whole run with the model
+
+`.ci/run` on commit e2e03a5, 8 cores (`runs/ci.md`). The command benches print their CPU minutes; for the decks the figure is the time from the deck's creation to its last log line. The converter's flash outputs carry the D pin stage of their registers (`runs/attempts/converter_cpu-4.md`), and its figure includes the characterisation that follows the transistor run.
+
+| Bench | tt | ss_cold | ff_hot | Sum | Budget a corner |
+|---|---|---|---|---|---|
+| `converter` (transistor run) | 28.25 | 33.31 | 25.72 | 87.3 | 20 |
+| `converter` (whole bench) | 31.45 | 36.34 | 28.80 | 96.6 | 23 with the characterisation |
+| `sha_sfdr` | 29.18 | 33.46 | 26.53 | 89.2 | 10 |
+| `mdac1_residue` | 12.6 | 14.9 | 9.0 | 36.5 | 5 |
+| `model` | 3.64 | 3.87 | 3.08 | 10.6 | 3 |
+| `loops` | 1.5 | 2.0 | 1.6 | 5.1 | 3 |
+| `subadc_thresholds` | 1.7 | 1.5 | 1.7 | 4.9 | 3 |
+| `ota_settling` | 0.5 | 0.6 | 0.6 | 1.7 | 3 |
+| `switch_ron` | 0.1 | 0.1 | 0.1 | 0.2 | 3 |
+| `flow` (no corner) | 4.64 | | | 4.6 | |
+
+The whole run took 263 CPU minutes against the budget of 160, with `comparator_offset`, `logic`, the front end's sign-off and the four faults (the ladder fault reruns `subadc_thresholds` at three corners, the MDAC1 fault the model bench at tt) making up the rest. The `sha_sfdr` and residue figures are higher than in the run on d9e218f with the same design of those benches, because the machine was fuller.
