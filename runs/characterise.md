@@ -9,8 +9,8 @@ The `characterise` bench (`benches/characterise.py`) gives the real-number model
 
 The SHA and stage figures were checked against the whole-converter run of CI on commit d9e218f (front end from its extracted layout, 64 conversions of the 4.84 MHz sine from the fifth cycle on). `benches/characterise_check.py` applies the same measurement to that run, and predicts each stage output of it from the bench's parameters, with every block fed what the transistors fed it.
 
-    signoff sim signoff/adc.toml characterise --corner CORNER --out /tmp/charac/k_CORNER
-    python3 benches/characterise_check.py RUN/converter.raw VDD /tmp/charac/k_CORNER/spec/characterise/CORNER/parameters.txt
+    signoff sim signoff/adc.toml characterise --corner CORNER --out OUT
+    python3 benches/characterise_check.py RUN/converter.raw VDD OUT/spec/characterise/CORNER/parameters.txt
 
 The bench figures are from commit c7acce1 (schematic blocks, front end from its extracted layout).
 

@@ -1,9 +1,8 @@
 # Flash input delays of the correction logic
 
-The input delays in `flow/dcl.sdc` were measured on the transistor waves that the converter bench wrote in the CI run of commit d9e218f (`runs/ci.md`), at ss_cold (1.62 V, -40 C) and ff_hot (1.98 V, 105 C). The command was
+The input delays in `flow/dcl.sdc` were measured on the transistor waves that the converter bench wrote in the CI run of commit d9e218f (`runs/ci.md`), at ss_cold (1.62 V, -40 C) and ff_hot (1.98 V, 105 C). With `RUN` the `build/signoff/adc/spec/converter` folder of the clone that CI ran in, the command was
 
-    python3 flow/input_delays.py /work/ref/ci10_spec/converter/ss_cold/converter.raw 1.62 \
-        /work/ref/ci10_spec/converter/ff_hot/converter.raw 1.98
+    python3 flow/input_delays.py RUN/ss_cold/converter.raw 1.62 RUN/ff_hot/converter.raw 1.98
 
 Every vdd/2 crossing of a latch output from the fifth rising edge of CLK to the end of the run (67 cycles, 1.0 to 7.72 us) is timed from the nearest CLK edge of its group, measured at the CLK pin (`v(clk)`). FLASH1 (`s1p1` to `s1n7`) and FLASH3 (`b1` to `b15`) count from the rising edge, and FLASH2 (`s2p1` to `s2n7`) from the falling edge. Crossings are interpolated linearly between time points.
 
