@@ -9,5 +9,6 @@
 | d9e218f | 2026-12-21 09:40 UTC | 47 | frontend SIGNOFF PASS; adc SIGNOFF OPEN, exit 0 | `.ci/run` on a clean clone with an empty HOME and `shared/` beside it, 8 cores, nothing else running. 250 CPU minutes. The same figures as a8e1c11 in every row; 22 of 31 spec items passed, the nine open ones on `signoff/pending`. The ladder fault was caught. |
 | f05ad96 | 2026-12-21 13:36 UTC | stopped at 42 | stopped | the lower-noise amplifier of `runs/attempts/model_sndr-2.md`. Every converter, `sha_sfdr`, model and residue run had finished when the run was stopped: `frontend_sfdr` read 68.7 / 65.9 / 83.3 dB and missed its limit at ss_cold (`runs/attempts/model_sndr-3.md`). The first-cut amplifier was restored. |
 | e2e03a5 | 2026-12-21 14:18 UTC | 43 | frontend SIGNOFF PASS; adc SIGNOFF OPEN, exit 0 | `.ci/run` on a clean clone with an empty HOME and `shared/` beside it, 8 cores; an 8-CPU-minute block power run shared the machine for its first 25 minutes. 263 CPU minutes (`/usr/bin/time -v`, user and system). adc: 30 of 32 spec items passed; the two open ones, `thin_device_voltage` and `model_sndr` at ff_hot, are on `signoff/pending`. The three adc faults (ladder segment, MDAC1 flip capacitors, FLASH2 capture edge) and the layout fault were caught. |
+| e50b5fb | 2026-12-21 15:06 UTC | 43 | frontend SIGNOFF PASS; adc SIGNOFF OPEN, exit 0 | `.ci/run` on a clean clone with an empty HOME and `shared/` beside it, 8 cores, nothing else running. 263 CPU minutes. Every figure equal to the run on e2e03a5 (the commits between change only documents and records); 30 of 32 spec items passed, the two open ones on `signoff/pending`, and every fault caught. |
 
 The runs are over the 30-minute aim and the 160-CPU-minute budget. In the run on e2e03a5 the converter bench took 29 to 36 CPU minutes a corner with its characterisation, the SHA spectrum bench 27 to 33, the residue bench 9 to 15 and the model bench 3 to 4 (`runs/cpu.md`), and signoff runs them side by side. On a 2-core machine the same 263 CPU minutes would take at least 132 minutes, over CI's 120-minute limit.
