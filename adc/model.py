@@ -7,21 +7,26 @@ from pathlib import Path
 import numpy as np
 
 ROOT = Path(__file__).resolve().parent.parent
-SOURCES = ["model/parameters.sv", "model/sha.sv", "model/mdac.sv", "model/subadc.sv", "model/adc_model.sv",
-           "rtl/dcl.sv", "benches/model_tb.sv"]
+MODEL_SOURCES = ["model/parameters.sv", "model/sha.sv", "model/mdac.sv", "model/subadc.sv", "model/adc_model.sv"]
+DCL = ROOT / "rtl/dcl.sv"
 CODE_LINE = re.compile(r"^code (\d+) (\S+)$")
 # fixed draws of the comparator offsets, the MIM units and the noise
 SEEDS = {"flash1_seed": 11, "flash2_seed": 12, "flash3_seed": 13, "mdac1_seed": 21, "mdac2_seed": 22, "noise_seed": 31}
 
 
+def compile_testbench(folder, testbench, dcl=DCL):
+    """Build a testbench around the model and a DCL source in folder and return the path of its image."""
+    image = Path(folder) / f"{Path(testbench).stem}.vvp"
+    sources = [str(ROOT / name) for name in MODEL_SOURCES] + [str(dcl), str(ROOT / testbench)]
+    done = subprocess.run(["iverilog", "-g2012", "-o", str(image), *sources], capture_output=True, text=True)
+    if done.returncode != 0 or not image.is_file():
+        raise RuntimeError(f"iverilog failed: {(done.stdout + done.stderr).strip()[-800:]}")
+    return image
+
+
 def compile_model(folder):
     """Build the model testbench in folder and return the path of its image."""
-    image = Path(folder) / "model_tb.vvp"
-    done = subprocess.run(["iverilog", "-g2012", "-o", str(image), *[str(ROOT / name) for name in SOURCES]],
-                          capture_output=True, text=True)
-    if done.returncode != 0 or not image.exists():
-        raise RuntimeError(f"iverilog failed: {done.stderr.strip()[-800:]}")
-    return image
+    return compile_testbench(folder, "benches/model_tb.sv")
 
 
 def parse_codes(text):

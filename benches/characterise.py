@@ -516,6 +516,7 @@ def noise_terms(found, temperature, stage_gain=8.0):
 def characterise(environment, folder):
     """Every model parameter at the corner of environment, from decks run in folder."""
     folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
     vdd = float(environment["SIGNOFF_VDD"])
     parameters = stages_parameters(run_deck(folder, "stages", stages_deck(environment)), vdd)
 
@@ -536,6 +537,14 @@ def characterise(environment, folder):
     if missing:
         raise CharacterisationError(f"no value for {', '.join(missing)}")
     return {name: parameters[name] for name in PARAMETERS}
+
+
+def parameter_file(environment, folder):
+    """Characterise with the decks in folder/characterise and write folder/parameters.txt for the model."""
+    parameters = characterise(environment, Path(folder) / "characterise")
+    path = Path(folder) / "parameters.txt"
+    write_parameters(parameters, path)
+    return parameters, path
 
 
 def write_parameters(parameters, path):

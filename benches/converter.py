@@ -16,7 +16,7 @@ from pathlib import Path
 
 import numpy as np
 
-from characterise import characterise, print_parameters, write_parameters
+from characterise import parameter_file, print_parameters
 from stimulus import (PERIOD, REGISTER_CLOCK, REGISTER_INPUT_CELLS, ROOT, VCM, VCMI, VREFN, VREFP, kit_cells,
                       register_inputs, simulate, sine, sources)
 
@@ -205,10 +205,7 @@ def power(waves, vdd, start, stop):
 
 def model_codes(environment, folder, wanted):
     """The model's codes for the same input and edges, with its parameters from this corner."""
-    (folder / "characterise").mkdir(exist_ok=True)
-    parameters = characterise(environment, folder / "characterise")
-    path = folder / "parameters.txt"
-    write_parameters(parameters, path)
+    parameters, path = parameter_file(environment, folder)
     image = model.compile_model(folder)
     # transient simulation is noiseless and the schematic has no mismatch, so neither is drawn here
     found = model.run_model(image, max(wanted) + 1, "sine", path, noise=False, mismatch=False,

@@ -13,7 +13,10 @@ from pathlib import Path
 import numpy as np
 
 ROOT = Path(__file__).resolve().parent.parent
-MODEL = ["model/parameters.sv", "model/sha.sv", "model/mdac.sv", "model/subadc.sv", "model/adc_model.sv"]
+sys.path.insert(0, str(ROOT))
+
+from adc import model  # noqa: E402
+
 TESTBENCH = "benches/logic_tb.sv"
 FIGURES = ("power_up_unknowns", "failures", "vectors", "edge_vectors", "word_vectors", "unknown_codes", "reset_unknowns")
 FINISHED = "finished"
@@ -56,14 +59,9 @@ def write_parameters(path, sigma_mv=OFFSET_SIGMA_MV, seed=OFFSET_SEED):
     return largest
 
 
-def compile_bench(folder, dcl=ROOT / "rtl/dcl.sv"):
+def compile_bench(folder, dcl=model.DCL):
     """Build the testbench around the given DCL source and return the path of its image."""
-    image = Path(folder) / "logic_tb.vvp"
-    sources = [str(ROOT / name) for name in MODEL] + [str(dcl), str(ROOT / TESTBENCH)]
-    done = subprocess.run(["iverilog", "-g2012", "-o", str(image), *sources], capture_output=True, text=True)
-    if done.returncode != 0 or not image.is_file():
-        raise RuntimeError(f"iverilog failed: {(done.stdout + done.stderr).strip()[-800:]}")
-    return image
+    return model.compile_testbench(folder, TESTBENCH, dcl)
 
 
 def run_bench(image, parameters):

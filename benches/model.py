@@ -9,7 +9,7 @@ import sys
 import time
 from pathlib import Path
 
-from characterise import characterise, print_parameters, write_parameters
+from characterise import parameter_file, print_parameters
 from stimulus import PERIOD, ROOT
 
 sys.path.insert(0, str(ROOT))
@@ -28,10 +28,7 @@ def main():
     started = os.times()
     begun = time.time()
 
-    (folder / "characterise").mkdir(exist_ok=True)
-    parameters = characterise(environment, folder / "characterise")
-    path = folder / "parameters.txt"
-    write_parameters(parameters, path)
+    parameters, path = parameter_file(environment, folder)
 
     image = model.compile_model(folder)
     found = model.run_model(image, START + SAMPLES, "sine", path, noise=True, mismatch=True, seeds=model.SEEDS,

@@ -5,12 +5,12 @@ Run by make records; no row uses it.
 """
 
 import os
-import sys
 from pathlib import Path
 
 import numpy as np
 
-from stimulus import PERIOD, REGISTER, REGISTER_CLOCK, ROOT, VCM, VCMI, VREFN, VREFP, IBIAS, kit_cells, registers, simulate, sine, sources
+from converter import power
+from stimulus import IBIAS, PERIOD, REGISTER, REGISTER_CLOCK, ROOT, kit_cells, registers, simulate, sine, sources
 
 from adc import codes  # noqa: E402
 
@@ -80,11 +80,6 @@ def window_mean(time, signal, start, stop):
     return np.trapezoid(signal[window], time[window]) / (time[window][-1] - time[window][0])
 
 
-def average_power(waves, source, level, start, stop):
-    """Power that a bench source delivers at its level; its current flows into the circuit as negative."""
-    return level * -window_mean(waves["time"], waves[f"i({source})"], start, stop)
-
-
 def block_power(waves, block, start, stop):
     """Power into a block through its meter resistor."""
     supply, fed = waves["v(vdd)"], waves[f"v(vdd_{block})"]
@@ -101,11 +96,12 @@ def main():
 
     for block in BLOCKS:
         print(f"power_{block}_mw = {block_power(waves, block, start, stop) * 1e3:.3f}")
-    references = sum(average_power(waves, source, level, start, stop)
-                     for source, level in (("vrefp", VREFP), ("vrefn", VREFN), ("vcm", VCM), ("vcmi", VCMI)))
-    print(f"power_references_mw = {references * 1e3:.3f}")
+    # the supply's current flows into the circuit as negative
+    total = power(waves, vdd, start, stop)
+    supply = vdd * -window_mean(waves["time"], waves["i(vsupply)"], start, stop)
+    print(f"power_references_mw = {(total - supply) * 1e3:.3f}")
     print(f"power_bias_inputs_mw = {3 * IBIAS * vdd * 1e3:.3f}")
-    print(f"power_total_mw = {(average_power(waves, 'vsupply', vdd, start, stop) + references) * 1e3:.3f}")
+    print(f"power_total_mw = {total * 1e3:.3f}")
 
 
 if __name__ == "__main__":

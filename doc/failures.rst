@@ -438,3 +438,15 @@ Start-up count set by an arbitrary power-up word at ss_cold
    the flash outputs. No fix is made, since both counts meet the 8-cycle
    limit. Holding the sub-ADC latches in a known state while RST is high
    would make the count repeatable.
+
+Block power run three times slower than the converter
+   With zero-volt sources as supply meters, the 12-cycle block power run had
+   not finished after 15 CPU minutes, and a 0.8 us cut of it ran at less than
+   half the converter's pace. Each block is now fed through a 1 mohm resistor
+   and its current read from the drop, which keeps the run at the converter's
+   pace and gives the same total power.
+
+Model and converter benches stopped before the model
+   Both benches handed the characterisation a run folder that nobody had
+   made, and ngspice's settings file could not be written there. The
+   characterisation now makes its own folder.
