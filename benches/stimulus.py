@@ -80,17 +80,21 @@ def kit_cells(names, library=KIT_CELLS):
     return "\n".join(found)
 
 
+def register_clock(edge, clock):
+    """The clock net of the registers of one edge, with the inverter that the falling edge shares."""
+    if edge not in ("rising", "falling"):
+        raise ValueError(f"edge must be rising or falling, not {edge!r}")
+    if edge == "rising":
+        return [], clock
+    return [f"xreg_{clock}_inverted {clock} 0 0 vdd vdd {clock}_inverted {REGISTER_CLOCK}"], f"{clock}_inverted"
+
+
 def registers(bits, edge, clock="clk"):
     """The correction logic registers that the flash bits drive, clocked on one edge of CLK.
 
     The registers of the falling edge share one inverted clock, as in the logic's own clock tree.
     """
-    if edge not in ("rising", "falling"):
-        raise ValueError(f"edge must be rising or falling, not {edge!r}")
-    lines = []
-    if edge == "falling":
-        lines.append(f"xreg_{clock}_inverted {clock} 0 0 vdd vdd {clock}_inverted {REGISTER_CLOCK}")
-        clock = f"{clock}_inverted"
+    lines, clock = register_clock(edge, clock)
     lines += [f"xreg_{bit} {clock} {bit} 0 0 vdd vdd q_{bit} {REGISTER}" for bit in bits]
     return "\n".join(lines)
 
@@ -128,14 +132,9 @@ def register_inputs(bits, edge, clock="clk"):
     The rest of each flip-flop only follows its clock and loads neither pin, so it is left out.
     The registers of the falling edge keep their shared clock inverter and their clock pins behind it.
     """
-    if edge not in ("rising", "falling"):
-        raise ValueError(f"edge must be rising or falling, not {edge!r}")
+    lines, clock = register_clock(edge, clock)
     if not bits:
         raise ValueError("no register bits given")
-    lines = []
-    if edge == "falling":
-        lines.append(f"xreg_{clock}_inverted {clock} 0 0 vdd vdd {clock}_inverted {REGISTER_CLOCK}")
-        clock = f"{clock}_inverted"
     for bit in bits:
         lines.append(f"xreg_{bit} {bit} 0 vdd {REGISTER_INPUT}")
         lines.append(f"xreg_{bit}_clock {clock} 0 vdd {REGISTER_CLOCK_PIN}")
