@@ -389,10 +389,9 @@ Correction logic
 shortly after PH2E falls, near the rising edge of CLK, and their words are
 registered on the falling edge. FLASH2 decides shortly after PH1E falls and its
 word is registered on the rising edge. Each word is thus captured half a period
-after its decision and half a period before the next one, at every corner. The
-stage 1 word is delayed by a rising and a falling register, the stage 2 word by
-a falling register. The three aligned codes are added and the sum is
-registered on the rising edge.
+after its decision. The stage 1 word is delayed by a rising and a falling
+register, the stage 2 word by a falling register. The three aligned codes are
+added and the sum is registered on the rising edge.
 
 .. list-table::
    :header-rows: 1
@@ -455,11 +454,14 @@ pin from the converter's transistor waves (``flow/input_delays.py``,
      - 0.788 ns
 
 Because each word is captured half a period after its decision, these inputs
-keep about 48 ns of setup and 50 ns of hold slack. The reset input has a 10 ns
-bound and no removal check, since its release has no fixed relation to CLK
-and any word that it spoils is flushed within two cycles while the analog
-stages still settle from the same reset. Both corners are timed on the flow's
-single OpenRCX extraction.
+keep about 48 ns of setup slack. At ss_cold, with the clock generator's cells
+from their extracted layouts, a latch output can change again while its
+comparator resets, a few nanoseconds after the edge that registers it, so the
+hold margin there is those few nanoseconds less the clock insertion delay, not
+half a period. The reset input has a 10 ns bound and no removal check, since
+its release has no fixed relation to CLK and any word that it spoils is flushed
+within two cycles while the analog stages still settle from the same reset.
+Both corners are timed on the flow's single OpenRCX extraction.
 
 Real-number model
 -----------------

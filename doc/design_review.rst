@@ -171,6 +171,13 @@ Second reading
        inputs a separate minimum delay from the fastest decision.
      - ``converter`` at every corner (words sampled at the capture edges less
        setup); the ``flow`` hold slack once the flow is built.
+   * - D1a
+     - minor
+     - At ss_cold, with extracted clock generator cells, flash latch outputs
+       change again as comparators reset, nanoseconds after the registering
+       edge.
+     - None: hold margin there is those nanoseconds less clock insertion.
+     - No bench; kit SPICE cells hide it.
    * - D2
      - serious
      - The plan allowed thin switches with boosted gates. A thin MDAC2 switch
