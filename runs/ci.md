@@ -13,5 +13,6 @@
 | 81b1dac | 2026-12-21 18:57 UTC | 35 | frontend SIGNOFF PASS; adc SIGNOFF OPEN, exit 0 | `.ci/run` on a clean clone with an empty HOME and `shared/` beside it, 8 cores; two other simulations shared the machine for its first 12 minutes. 179 CPU minutes (`/usr/bin/time -v`, user and system). The clock generator's MIM-cap feedback delay, the 16-input residue bench and the SHA record from rising edge 4. adc: 31 of 33 spec items passed; the two open ones, `thin_device_voltage` and `model_sndr` at ff_hot, are on `signoff/pending`. The three adc faults and the layout fault were caught. The SHA output SFDR read 71.5 / 70.0 / 90.8 dB against 78.8 / 71.4 / 92.1 dB before (`doc/failures.rst`). |
 | 470f5be | 2026-12-21 19:43 UTC | 47 | frontend SIGNOFF PASS; adc SIGNOFF OPEN, exit 0 | `.ci/run` on a clean clone with an empty HOME and `shared/` beside it, 8 cores, nothing else running. 269 CPU minutes. The clock generator's delay cells restored after the review of the MIM-cap delay, with the 16-input residue bench and the SHA record from rising edge 4. Converter and model figures equal to the run on e50b5fb (the converter took the same 76,883 Newton iterations at tt, at 8% more time each), SHA output SFDR 78.8 / 71.4 / 92.1 dB, residue error 0.45 / 1.07 / 0.59 mV. adc: 31 of 33 spec items passed; the two open ones are on `signoff/pending`, and every fault was caught. |
 | 058001b | 2026-12-21 20:35 UTC | 43 | frontend SIGNOFF PASS; adc SIGNOFF OPEN, exit 0 | `.ci/run` on a clean clone with an empty HOME and `shared/` beside it, 8 cores, nothing else running. 260 CPU minutes. The residue input steps written by one function (decks unchanged); every figure equal to the run on 470f5be, 31 of 33 spec items passed, the two open ones on `signoff/pending`, every fault caught. Later commits change only documents and records. |
+| 10291df | 2026-12-22 06:53 UTC | 30 | frontend SIGNOFF PASS; adc SIGNOFF OPEN, exit 0 | `.ci/run` on a clean clone with an empty HOME and `shared/` beside it, 8 cores, nothing else running, on a fresh machine. 174 CPU minutes (`/usr/bin/time -v`, user and system). The design and benches of 058001b, with two corrections to the documents; every figure equal to the run on 058001b, and the converter took the same 76,883 Newton iterations at tt in 32% less time. adc: 31 of 33 spec items passed, the two open ones on `signoff/pending`, every fault caught. |
 
-The run on 058001b took 43 minutes on 8 cores and 260 CPU minutes against the 160-minute budget (470f5be: 47 minutes, 269 CPU minutes, same work). The converter bench took 30 to 41 CPU minutes a corner with its characterisation, the SHA spectrum bench 28 to 36, the residue bench 6 to 9 and the model bench 3 to 4 (`runs/cpu.md`), and signoff runs them side by side. On a 2-core machine the same work would take at least 135 minutes, over CI's 120-minute limit. The run on 81b1dac, with a MIM-cap delay in the clock generator, took 179 CPU minutes (at least 90 minutes on 2 cores), but that delay was taken out after its review (`doc/design_review.rst`, fourth round).
+The run on 10291df took 30 minutes on 8 cores and 174 CPU minutes against the 160-minute budget, for the same work as the run on 058001b (43 minutes, 260 CPU minutes) on a faster machine. The converter bench took 20 to 27 CPU minutes a corner with its characterisation, the SHA spectrum bench 18 to 23, the residue bench 4 to 5 and the model bench 2.5 to 3.3 (`runs/cpu.md`), and signoff runs them side by side. On 2 cores of that speed the same work would take at least 87 minutes, inside CI's 120-minute limit, but on the machine of the run on 058001b at least 130. The run on 81b1dac, with a MIM-cap delay in the clock generator, took 179 CPU minutes on the slower machine (at least 90 minutes on 2 cores), but that delay was taken out after its review (`doc/design_review.rst`, fourth round).

@@ -15,7 +15,7 @@ Every figure is the CPU time of one corner on one thread, in minutes. The conver
 | `switch_ron` | 0.19 | | | same |
 | `comparator_offset` | 2.95 | | | `signoff sim -j 1`, commit 978fb93 |
 
-## Last whole run
+## Whole run on d9e218f
 
 `.ci/run` on commit d9e218f, 8 cores with nothing else running (`runs/ci.md`). The converter and `sha_sfdr` print their CPU minutes. For the decks, the figure is the time from the deck's creation to its last log line, in minutes, which matches the CPU time of a one-thread run on an unloaded core within about 2% (the converter read 34.17 against 34.04 printed at tt).
 
@@ -157,7 +157,7 @@ The whole run took 179 CPU minutes against the budget of 160, down from 263. The
 
 The whole run took 269 CPU minutes against the budget of 160. The residue bench fell by about 40% against the 30-input runs, and the ladder fault now costs one `subadc_thresholds` run in place of three, but the slower machine took up that saving. The MIM-cap clock delay of the run on 81b1dac is the largest cut measured (179 CPU minutes for the whole run), and it is not in the design.
 
-## Last whole run
+## Whole run on 058001b
 
 `.ci/run` on commit 058001b, the design and benches of 470f5be, 8 cores, nothing else running: 260 CPU minutes in all (`runs/ci.md`).
 
@@ -176,3 +176,23 @@ The whole run took 269 CPU minutes against the budget of 160. The residue bench 
 | `flow` (no corner) | 5.33 | | | 5.3 | |
 
 The sum is over the budget of 160 CPU minutes, which stays open in `signoff/pending`.
+
+## Last whole run
+
+`.ci/run` on commit 10291df, the design and benches of 058001b, 8 cores, nothing else running, on a fresh machine: 174 CPU minutes in all (`runs/ci.md`). The converter took the same 76,883 Newton iterations at tt as on 058001b in 32% less time, so the drop from 260 CPU minutes is the machine's speed, not the work. The decks are timed from the deck's creation to its last log line; the model and flow print their own figure.
+
+| Bench | tt | ss_cold | ff_hot | Sum | Budget a corner |
+|---|---|---|---|---|---|
+| `converter` (transistor run) | 20.37 | 23.69 | 18.02 | 62.1 | 20 |
+| `converter` (whole bench) | 22.65 | 26.85 | 20.20 | 69.7 | 23 with the characterisation |
+| `sha_sfdr` | 20.48 | 23.18 | 18.47 | 62.1 | 10 |
+| `mdac1_residue` | 4.08 | 5.18 | 4.07 | 13.3 | 5 |
+| `model` | 2.80 | 3.26 | 2.53 | 8.6 | 3 |
+| `comparator_offset` (40 samples) | 1.20 | 1.20 | 1.35 | 3.8 | 5 |
+| `loops` | 0.69 | 0.75 | 0.75 | 2.2 | 3 |
+| `subadc_thresholds` | 0.96 | 1.12 | 1.13 | 3.2 | 3 |
+| `ota_settling` | 0.37 | 0.34 | 0.32 | 1.0 | 3 |
+| `switch_ron` | 0.02 | 0.03 | 0.04 | 0.1 | 3 |
+| `flow` (no corner) | 3.43 | | | 3.4 | |
+
+The whole run is still over the budget of 160 CPU minutes, by 14, which stays open in `signoff/pending`: `sha_sfdr` is twice its budget at every corner, and the converter's transistor run, `mdac1_residue` and the model miss theirs at ss_cold. On 2 cores of this speed the run would take at least 87 minutes, inside CI's 120-minute limit; on the machine of the run on 058001b it would not.
