@@ -302,7 +302,7 @@ estimate. Each amplifier's output noise is taken from ``.noise`` of its loop
 held in the phase that the next stage samples, integrated from 10 kHz to
 10 GHz, and kT/C of the sampling capacitors is added. The SHA loop carries a
 lumped capacitor in place of stage 1 and its sampling switches, which reads the
-SHA noise low where those switches are slowest (ss_cold). Referred to the
+SHA noise low, most where those switches are slowest (ss_cold). Referred to the
 input:
 
 .. list-table::

@@ -195,4 +195,4 @@ The sum is over the budget of 160 CPU minutes, which stays open in `signoff/pend
 | `switch_ron` | 0.02 | 0.03 | 0.04 | 0.1 | 3 |
 | `flow` (no corner) | 3.43 | | | 3.4 | |
 
-The whole run is still over the budget of 160 CPU minutes, by 14, which stays open in `signoff/pending`: `sha_sfdr` is twice its budget at every corner, and the converter's transistor run, `mdac1_residue` and the model miss theirs at ss_cold. On 2 cores of this speed the run would take at least 87 minutes, inside CI's 120-minute limit; on the machine of the run on 058001b it would not.
+The whole run is still over the budget of 160 CPU minutes, by 14, which stays open in `signoff/pending`: `sha_sfdr` is 1.8 to 2.3 times its budget, the converter's transistor run misses its 20 minutes at tt and ss_cold, and `mdac1_residue` and the model miss theirs at ss_cold. On 2 cores of this speed the run would take at least 87 minutes, inside CI's 120-minute limit; on the machine of the run on 058001b it would not.
