@@ -14,5 +14,6 @@
 | 470f5be | 2026-12-21 19:43 UTC | 47 | frontend SIGNOFF PASS; adc SIGNOFF OPEN, exit 0 | `.ci/run` on a clean clone with an empty HOME and `shared/` beside it, 8 cores, nothing else running. 269 CPU minutes. The clock generator's delay cells restored after the review of the MIM-cap delay, with the 16-input residue bench and the SHA record from rising edge 4. Converter and model figures equal to the run on e50b5fb (the converter took the same 76,883 Newton iterations at tt, at 8% more time each), SHA output SFDR 78.8 / 71.4 / 92.1 dB, residue error 0.45 / 1.07 / 0.59 mV. adc: 31 of 33 spec items passed; the two open ones are on `signoff/pending`, and every fault was caught. |
 | 058001b | 2026-12-21 20:35 UTC | 43 | frontend SIGNOFF PASS; adc SIGNOFF OPEN, exit 0 | `.ci/run` on a clean clone with an empty HOME and `shared/` beside it, 8 cores, nothing else running. 260 CPU minutes. The residue input steps written by one function (decks unchanged); every figure equal to the run on 470f5be, 31 of 33 spec items passed, the two open ones on `signoff/pending`, every fault caught. Later commits change only documents and records. |
 | 10291df | 2026-12-22 06:53 UTC | 30 | frontend SIGNOFF PASS; adc SIGNOFF OPEN, exit 0 | `.ci/run` on a clean clone with an empty HOME and `shared/` beside it, 8 cores, nothing else running, on a fresh machine. 174 CPU minutes (`/usr/bin/time -v`, user and system). The design and benches of 058001b, with two corrections to the documents; every figure equal to the run on 058001b, and the converter took the same 76,883 Newton iterations at tt in 32% less time. adc: 31 of 33 spec items passed, the two open ones on `signoff/pending`, every fault caught. |
+| 083927e | 2026-12-22 07:35 UTC | 24 | frontend SIGNOFF PASS; adc SIGNOFF OPEN, exit 0 | `.ci/run` on a clean clone with an empty HOME and `shared/` beside it, 8 cores, nothing else running. 136 CPU minutes (`/usr/bin/time -v`, user and system). The design and benches of 058001b, with documents and records corrected; every figure equal to the run on 10291df, and the converter took the same 76,883 Newton iterations at tt in 21% less time. adc: 31 of 33 spec items passed, the two open ones on `signoff/pending`, every fault caught. |
 
-The run on 10291df took 30 minutes on 8 cores and 174 CPU minutes against the 160-minute budget, for the same work as the run on 058001b (43 minutes, 260 CPU minutes) on a faster machine. The converter bench took 20 to 27 CPU minutes a corner with its characterisation, the SHA spectrum bench 18 to 23, the residue bench 4 to 5 and the model bench 2.5 to 3.3 (`runs/cpu.md`), and signoff runs them side by side. On 2 cores of that speed the same work would take at least 87 minutes, inside CI's 120-minute limit, but on the machine of the run on 058001b at least 130. The run on 81b1dac, with a MIM-cap delay in the clock generator, took 179 CPU minutes on the slower machine (at least 90 minutes on 2 cores), but that delay was taken out after its review (`doc/design_review.rst`, fourth round).
+The run on 083927e took 24 minutes on 8 cores and 136 CPU minutes, inside the 160-minute budget, for the same work as the runs on 10291df (30 minutes, 174 CPU minutes, an hour earlier on the same machine) and 058001b (43 minutes, 260 CPU minutes, on another machine). The converter bench took 16 to 21 CPU minutes a corner with its characterisation, the SHA spectrum bench 14 to 18, the residue bench 3 to 4 and the model bench about 2 (`runs/cpu.md`), and signoff runs them side by side. On 2 cores of that speed the same work would take at least 68 minutes, inside CI's 120-minute limit, but on the machine of the run on 058001b at least 130. The run on 81b1dac, with a MIM-cap delay in the clock generator, took 179 CPU minutes on that slower machine (at least 90 minutes on 2 cores), but that delay was taken out after its review (`doc/design_review.rst`, fourth round).

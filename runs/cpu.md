@@ -177,7 +177,7 @@ The whole run took 269 CPU minutes against the budget of 160. The residue bench 
 
 The sum is over the budget of 160 CPU minutes, which stays open in `signoff/pending`.
 
-## Last whole run
+## Whole run on 10291df
 
 `.ci/run` on commit 10291df, the design and benches of 058001b, 8 cores, nothing else running, on a fresh machine: 174 CPU minutes in all (`runs/ci.md`). The converter took the same 76,883 Newton iterations at tt as on 058001b in 32% less time, so the drop from 260 CPU minutes is the machine's speed, not the work. The decks are timed from the deck's creation to its last log line; the model and flow print their own figure.
 
@@ -196,3 +196,23 @@ The sum is over the budget of 160 CPU minutes, which stays open in `signoff/pend
 | `flow` (no corner) | 3.43 | | | 3.4 | |
 
 The whole run is still over the budget of 160 CPU minutes, by 14, which stays open in `signoff/pending`: `sha_sfdr` is 1.8 to 2.3 times its budget, the converter's transistor run misses its 20 minutes at tt and ss_cold, and `mdac1_residue` and the model miss theirs at ss_cold. On 2 cores of this speed the run would take at least 87 minutes, inside CI's 120-minute limit; on the machine of the run on 058001b it would not.
+
+## Last whole run
+
+`.ci/run` on commit 083927e, the design and benches of 058001b, 8 cores, nothing else running: 136 CPU minutes in all (`runs/ci.md`). The converter took the same 76,883 Newton iterations at tt as on 10291df and 058001b; the machine ran them 21% faster than on 10291df, an hour earlier, and 46% faster than on 058001b. The decks are timed from the deck's creation to its last log line; the converter, `sha_sfdr`, the model and the flow print their own figure.
+
+| Bench | tt | ss_cold | ff_hot | Sum | Budget a corner |
+|---|---|---|---|---|---|
+| `converter` (transistor run) | 16.06 | 18.93 | 14.15 | 49.1 | 20 |
+| `converter` (whole bench) | 18.01 | 20.84 | 15.93 | 54.8 | 23 with the characterisation |
+| `sha_sfdr` | 15.99 | 18.11 | 14.40 | 48.5 | 10 |
+| `mdac1_residue` | 3.65 | 4.27 | 3.21 | 11.1 | 5 |
+| `model` | 1.91 | 2.26 | 1.81 | 6.0 | 3 |
+| `comparator_offset` (40 samples) | 0.96 | 1.00 | 0.97 | 2.9 | 5 |
+| `loops` | 0.66 | 1.03 | 0.61 | 2.3 | 3 |
+| `subadc_thresholds` | 0.68 | 0.68 | 0.66 | 2.0 | 3 |
+| `ota_settling` | 0.35 | 0.35 | 0.33 | 1.0 | 3 |
+| `switch_ron` | 0.02 | 0.03 | 0.04 | 0.1 | 3 |
+| `flow` (no corner) | 2.45 | | | 2.5 | |
+
+The whole run is inside the budget of 160 CPU minutes here, and every bench but `sha_sfdr` inside its own; `sha_sfdr` takes 1.4 to 1.8 times its 10 minutes, which stays open in `signoff/pending`. The same work took 174 CPU minutes an hour earlier on this machine and 260 on the machine of the run on 058001b, so the total is not inside the budget on every machine that CI may meet.
